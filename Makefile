@@ -64,9 +64,20 @@ mc: netlist
 converter-sweep: netlist
 	$(PYTHON) benches/converter_sweep.py --write
 
-model layout:
+model:
 	@echo "make $@ is not built yet"
 	@exit 1
+
+# LAYOUT
+# The core is drawn from its flattened netlist, so a resized cell draws again with no edit.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: netlist
+	@mkdir -p build/layout
+	@rm -f build/layout/state_core.gds
+	$(PYTHON) layout/flatten.py --netlist spice/state_core.spice $(NETLISTS) --spice build/layout/state_core.spice --tcl build/layout/placement.tcl
+	timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) layout/state_core.tcl </dev/null
+	@test -s build/layout/state_core.gds || { echo "Magic wrote no build/layout/state_core.gds"; exit 1; }
 
 # TESTS AND SIGN-OFF
 test:

@@ -67,7 +67,7 @@ make test
 | `make mc VDD=1.62` | runs the fixed-seed mismatch set of 40 samples at ss_cold |
 | `make converter-sweep` | sweeps the converter and input square_roots at ss_cold, ff_cold and ff_hot and rewrites `doc/converter_sweep.md` |
 | `make model` | fits the error and noise model and prints dynamic range (not built yet) |
-| `make layout` | draws the core in Magic, then runs DRC, LVS and extraction (not built yet) |
+| `make layout` | flattens state_core and draws it in Magic into `build/layout/state_core.gds`; `signoff run signoff/state_core.toml` checks it |
 | `make check` | runs `signoff run` on every configuration in `signoff/` |
 
 When VDD and TEMP match no corner of the process, `make sim` runs the nearest corner of that process at the given supply and temperature. CI runs `bash .ci/run`, which installs its packages, builds the netlists, runs the tests and then `make check`.
