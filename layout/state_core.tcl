@@ -18,6 +18,7 @@ set track_pitch 0.8
 set spine_width 0.4
 set spine_pitch 1.0
 set device_gap 0.3
+set capacitor_gap 1.5        ;# capm to unrelated metal3
 set island_margin 1.6        ;# devices to the deep n-well edge, leaves 0.57 um of p-well past the ring
 set island_gap 6.3           ;# deep n-well spacing
 set channel_clearance 0.8
@@ -163,18 +164,20 @@ proc draw_channel {channel y0 direction} {
         } else {
             set half [expr {$stub_width / 2.0}]
             rect m2 [expr {$x - $half}] [expr {min($y, $ty) - 0.13}] [expr {$x + $half}] [expr {max($y, $ty) + 0.13}]
-            via_at via2 $x $ty
             dict lappend pads $net $x
         }
     }
-    # Bridge via2 pads of one net that sit closer than the metal2 spacing.
+    # One via2 for stubs of a net that land closer than the via2 spacing allows; metal2 bridges them.
     dict for {net xs} $pads {
-        set xs [lsort -real $xs]
         set ty [dict get $tracks $net]
-        for {set i 1} {$i < [llength $xs]} {incr i} {
-            set a [lindex $xs [expr {$i - 1}]]
-            set b [lindex $xs $i]
-            if {$b - $a < 0.6} {rect m2 [expr {$a - 0.14}] [expr {$ty - 0.19}] [expr {$b + 0.14}] [expr {$ty + 0.19}]}
+        set last ""
+        foreach x [lsort -real $xs] {
+            if {$last eq "" || $x - $last >= 0.5} {
+                via_at via2 $x $ty
+                set last $x
+            } else {
+                rect m2 [expr {$last - 0.14}] [expr {$ty - 0.19}] [expr {$x + 0.14}] [expr {$ty + 0.19}]
+            }
         }
     }
     set result {}
@@ -226,7 +229,7 @@ foreach row [lreverse $core_rows] {
             lassign [place_device $device $x $top] width device_height terminals
             foreach terminal $terminals {stub $channel $terminal}
             set lowest [expr {min($lowest, $top - $device_height)}]
-            set x [expr {$x + $width + $device_gap}]
+            set x [expr {$x + $width + ([lindex $device 1] eq "cap_mim_m3_1" ? $capacitor_gap : $device_gap)}]
         }
         set group_right [expr {$x - $device_gap}]
         switch $well {
