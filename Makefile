@@ -87,7 +87,7 @@ test:
 		$(PYTHON) -m pytest tests; \
 	fi
 
-check: netlist
+check: netlist layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config -j $(JOBS) || status=1; \

@@ -66,3 +66,19 @@ Tried and not kept, each because it broke tt or did not cure the corner:
 - an operating point taken from the end of a 150 us supply ramp instead of from node guesses. At tt with I0 = 0.71 uA that ramp ends in a limit cycle of about ±12 mV on the state nodes, so the state nodes are guessed again and the startup bench checks the ramp's end point against them.
 
 The next step is a VL driver that holds about 0.3 V and stays stable with the loops that return on it, which gives every stack at ss_cold its 0.2 V back, and a large-signal check of every loop at each corner from a kick, as the squarer/divider's was checked at tt.
+
+## Integrator balance: the squarer/divider amplifies its own law error
+
+With VL held at 0.40 V by an ideal source (a diagnosis only, in a scratch copy), every device of the filter was saturated at the operating point at ss_cold with at least 100 mV of VDS − VDSAT, yet the ac bench found no biquad there. The operating currents of each squarer/divider, read from the ac bench's own decks, show why. Its output I2 + I4 − 2d is Iin²/(8d), which at the quiescent ratio Iin/d = 1.5 is only 5 to 12 % of the currents it is taken from, so an error ε in the loop's sum of square roots moves the output by about 14ε. The output over its ideal value Iin²/(8d) was:
+
+| Corner | state 1 | state 2 | Q path |
+|---|---|---|---|
+| tt | 1.02 | 1.15 | 1.39 |
+| ss_cold | 0.73 | 1.02 | 1.23 |
+| ss_hot | 0.77 | 0.86 | 1.27 |
+| ff_hot | 1.26 | 1.53 | 1.52 |
+| ff_cold | 1.28 | 1.56 | 1.54 |
+
+At ss_cold the loop law alone gave 0.53 of the ideal (I2 runs at about 0.55 uA, in moderate inversion) and the copies added the rest. Each integrator's DC gain goes as the square root of that ratio, so it moves by ±25 % from corner to corner, which no fixed centring copy can hold.
+
+Tried (not kept yet): the loss term's square_root fed from a replica squarer/divider of the same state, whose input is three state twins of its own state, with both square_roots at the same b current (two I0/2 units, no 0.3-unit trim). At DC both squarer/dividers then work at the same Iin/d, so their law errors cancel in the state equation and only ω0, which the tune trims, depends on them. With the ideal VL at 0.40 V and the nodeset guess at that level, the ac bench gave a biquad at all five corners for the first time (q 0.82 tt, 1.51 ss_cold, 0.77 ff_hot, 0.85 ss_hot, 0.81 ff_cold; outputs_ok 3, 1, 3, 2, 4), and the band-pass floor at tt fell from 0.25 uS to 0.013 uS at 100 Hz. Not kept, because it ran with an ideal VL, it adds about 12 uA a state at tt against the power limit, Q sits about 0.8 where the lead resistor and the Q-path trim were centred for the old loss term, and at ss_cold the tune's first operating point landed in a state with the state-2 squarer/divider off, which made the tune's I0 correction wrong.
