@@ -80,7 +80,7 @@ Status says whether the test or run exists and what it showed in the sign-off ru
      - moderate
      - Twelve 1.67 pF units (28.72 um a side) per state capacitor.
      - DRC and LVS of the drawn core.
-     - comes later, with the drawn core.
+     - the core is drawn with twelve 28.72 um units in a 3 × 4 common-centroid array; DRC and LVS pass in signoff/state_core.toml.
    * - S1
      - The ac bench compares magnitudes only, so a plain copy of the input current passes as the all-pass output.
      - serious

@@ -19,11 +19,11 @@ We follow the state-space synthesis of Square-Root-Domain Second-Order Trans-Adm
  I0, I05, I06, IG0, IT0 --> bias_mirror (input diodes, unit copies, VL) --> every block
 ```
 
-The leaf cells (converter, square_root, squarer_divider, capacitor_bank, state_bias, bias_mirror, signal_mirror, output_mirror) are xschem schematics typed out by `xschem/make_schematic.py` from hand-written SPICE in `xschem/src/`, and netlisted at build time. state_core, q_feedback and the obetra top level are hand-written SPICE. state_core is the block that will be drawn. The datasheet is `doc/datasheet.md`.
+The leaf cells (converter, square_root, squarer_divider, capacitor_bank, state_bias, bias_mirror, signal_mirror, output_mirror) are xschem schematics typed out by `xschem/make_schematic.py` from hand-written SPICE in `xschem/src/`, and netlisted at build time. state_core, q_feedback and the obetra top level are hand-written SPICE. state_core is drawn by `layout/state_core.tcl` from its flattened netlist (`layout/flatten.py`). The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The figures below come from `signoff run signoff/obetra.toml`, which CI runs on every landing, on the schematics (the core is not drawn yet, so nothing is extracted and the model is not built). tt is 1.8 V and 27 C, ss_cold 1.62 V and −40 C, ff_hot 1.98 V and 85 C, ss_hot 1.62 V and 85 C, ff_cold 1.98 V and −40 C. Each bench tunes the filter at its corner first (capacitor code and I0 for 80 kHz). At ss_cold, ss_hot and ff_hot the filter finds no working operating point yet, so those corners give no value; the design failure notes say why.
+The figures below come from `signoff run signoff/obetra.toml`, which CI runs on every landing, on the schematics (the core is drawn, but signoff/obetra.toml does not give it a layout key yet, so nothing in the whole filter is extracted, and the model is not built). tt is 1.8 V and 27 C, ss_cold 1.62 V and −40 C, ff_hot 1.98 V and 85 C, ss_hot 1.62 V and 85 C, ff_cold 1.98 V and −40 C. Each bench tunes the filter at its corner first (capacitor code and I0 for 80 kHz). At ss_cold, ss_hot and ff_hot the filter finds no working operating point yet, so those corners give no value; the design failure notes say why.
 
 | Row | Limit | tt | ff_cold | ss_cold, ss_hot, ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -42,6 +42,8 @@ The figures below come from `signoff run signoff/obetra.toml`, which CI runs on 
 | dynamic_range | at least 48 dB | | | | model (estimate) | not built |
 | dynamic_range_stretch | at least 56 dB (stretch) | | | | model (estimate) | not built |
 | model_agreement | at most 1 dB | | | | model against schematic | not built |
+
+The drawn core has its own configuration, signoff/state_core.toml (kind analog, tt, ss_cold and ff_hot). Its CI run passes DRC (0 errors) and LVS (a match), with an area of 51,571 um² (231.5 × 222.7 um). Its one row, tuning_ratio, has no figure yet, because the pole bench is not written, so that run ends SIGNOFF OPEN too.
 
 Stretch rows are printed and gate nothing. Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, so the run ends SIGNOFF OPEN, which is not a sign-off.
 
