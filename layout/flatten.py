@@ -72,6 +72,12 @@ def number(value, name):
         raise FlattenError(f"{name}: parameter {value!r} is not a plain number") from None
 
 
+def require_net(devices, pin, net, role):
+    for device in devices:
+        if device["nets"][pin] != net:
+            raise FlattenError(f"{device['name']}: {role} on {device['nets'][pin]}, only {net} is drawn")
+
+
 # FLATTENING
 def flatten(subckts, top):
     if top not in subckts:
@@ -239,21 +245,13 @@ def placement(ports, devices):
 
     # substrate devices: switches and passives first, the other nfets after
     others = [device for device in by_kind.pop("nfet_01v8", []) if device not in switches]
-    for device in switches + others:
-        if device["nets"][3] != "VSS":
-            raise FlattenError(f"{device['name']}: nfet_01v8 body on {device['nets'][3]}, only VSS is drawn")
+    require_net(switches + others, 3, "VSS", "nfet_01v8 body")
     resistors = by_kind.pop("res_high_po_0p35", [])
-    for device in resistors:
-        if device["nets"][2] != "VSS":
-            raise FlattenError(f"{device['name']}: resistor body on {device['nets'][2]}, only VSS is drawn")
-    for device in small:
-        if device["nets"][1] != "VSS":
-            raise FlattenError(f"{device['name']}: small capacitor bottom plate on {device['nets'][1]}, only VSS is drawn")
+    require_net(resistors, 2, "VSS", "resistor body")
+    require_net(small, 1, "VSS", "small capacitor bottom plate")
 
     pmos = by_kind.pop("pfet_01v8_lvt", [])
-    for device in pmos:
-        if device["nets"][3] != "VDD":
-            raise FlattenError(f"{device['name']}: pfet body on {device['nets'][3]}, only VDD is drawn")
+    require_net(pmos, 3, "VDD", "pfet body")
 
     # isolated p-wells, one for each source net of the body-on-source lvt devices
     islands = defaultdict(list)
