@@ -82,3 +82,11 @@ With VL held at 0.40 V by an ideal source (a diagnosis only, in a scratch copy),
 At ss_cold the loop law alone gave 0.53 of the ideal (I2 runs at about 0.55 uA, in moderate inversion) and the copies added the rest. Each integrator's DC gain goes as the square root of that ratio, so it moves by ±25 % from corner to corner, which no fixed centring copy can hold.
 
 Tried (not kept yet): the loss term's square_root fed from a replica squarer/divider of the same state, whose input is three state twins of its own state, with both square_roots at the same b current (two I0/2 units, no 0.3-unit trim). At DC both squarer/dividers then work at the same Iin/d, so their law errors cancel in the state equation and only ω0, which the tune trims, depends on them. With the ideal VL at 0.40 V and the nodeset guess at that level, the ac bench gave a biquad at all five corners for the first time (q 0.82 tt, 1.51 ss_cold, 0.77 ff_hot, 0.85 ss_hot, 0.81 ff_cold; outputs_ok 3, 1, 3, 2, 4), and the band-pass floor at tt fell from 0.25 uS to 0.013 uS at 100 Hz. Not kept, because it ran with an ideal VL, it adds about 12 uA a state at tt against the power limit, Q sits about 0.8 where the lead resistor and the Q-path trim were centred for the old loss term, and at ss_cold the tune's first operating point landed in a state with the state-2 squarer/divider off, which made the tune's I0 correction wrong.
+
+## Drawing the core: kit procedures and spacing
+
+Three faults were met while the core was first drawn, each found by signoff's DRC or LVS of the core's configuration.
+
+- The kit's via and deep n-well drawing procedures read the box in internal units, so under `units microns` they drew nothing and LVS found 269 nets. The script switches to internal units around those calls.
+- The 7 um MIM units of the passives row were 0.3 um apart, against 1.34 um from capm to unrelated metal3. They now get a 1.5 um gap.
+- Dummies with every terminal on one net put two via2 about 0.14 um apart on one track. Stubs of one net closer than 0.5 um now share one via2, joined by metal2.
