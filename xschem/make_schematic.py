@@ -16,11 +16,13 @@ DEVICES = {
     "pfet_01v8_lvt": ("pmos", ["D", "G", "S", "B"]),
     "pfet_01v8": ("pmos", ["D", "G", "S", "B"]),
     "cap_mim_m3_1": ("cap", ["c0", "c1"]),
+    "res_high_po_0p35": ("res", ["r0", "r1", "b"]),
 }
 PIN_PLACES = {  # terminal offsets of the kit symbols
     "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "pmos": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
     "cap": {"c0": (0, -30), "c1": (0, 30)},
+    "res": {"r0": (0, 30), "r1": (0, -30), "b": (-20, 0)},  # the kit symbol lists M before P
 }
 
 
@@ -74,7 +76,7 @@ def schematic(name, ports, devices, given):
         lines.append(f"C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 {{{attributes}}}\n")
         for pin, net in zip(pins, nets):
             dx, dy = PIN_PLACES[symbol][pin]
-            flip = 1 if dx < 0 or (symbol == "cap") else 0
+            flip = 1 if dx < 0 or symbol in ("cap", "res") else 0
             lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{number}{pin} lab={net}}}\n")
         if comment:
             lines.append(f"T {{{comment}}} {x - 20} {y + 45} 0 0 0.2 0.2 {{}}\n")
