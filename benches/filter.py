@@ -25,7 +25,7 @@ THD_INPUT = 0.15
 THD_FREQUENCY = 10e3
 SETTLE_BAND = 2e-3  # state capacitor band of the start-up row, volts
 FINAL_TOLERANCE = 5e-3  # start-up end point against the AC operating point, volts
-VL_GUESS = 0.49  # VL diode at tt
+VL_GUESS = 0.40  # VL regulator level
 
 
 class BenchError(RuntimeError):

@@ -3,6 +3,7 @@
 
 * BIAS AND VL
 XBM I0 I05 I06 IG0 IT0 PI0 IBQ YQ IBIN IBIN2 ITK JSUM PBP S2SUM VL VDD VSS bias_mirror
+XVL VL VL VDD VSS vl_regulator
 
 * INPUT PATH
 XCV VIN VREF IG0 UP UM VL VDD VSS converter

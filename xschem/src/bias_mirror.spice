@@ -72,12 +72,4 @@ XNT3 PT IT0 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ; IT0/2
 XPT1 PT PT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ; turnaround, two units
 XPT2 PT PT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ; unit
 XPT3 ITK PT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ; IT0/4 into the Ik node
-
-* VL REFERENCE
-* A flipped follower here oscillated with the loops that return on VL, so VL is a plain diode. The
-* loops and the state capacitors share it, and a common move of VL cancels around every loop.
-XNL1 VL VL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=0.5 nf=1 ; weak inversion at the 30 uA of loop current, VL near 0.45 V and 1 kOhm
-XNL2 VL VL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=0.5 nf=1 ; unit, as XNL1
-XNL3 VL VL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=0.5 nf=1 ; unit, as XNL1
-XNL4 VL VL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=0.5 nf=1 ; unit, as XNL1
 .ends
