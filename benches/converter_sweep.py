@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 REPORT = ROOT / "doc" / "converter_sweep.md"
 RUNS = ROOT / "build" / "converter_sweep"
 NETLISTS = ROOT / "build" / "netlist"
-CELLS = ("bias_mirror", "converter", "square_root")
+CELLS = ("bias_mirror", "vl_regulator", "converter", "square_root")
 
 CORNERS = [  # name, model section, supply, temperature
     ("ss_cold", "ss", 1.62, -40),
@@ -150,6 +150,7 @@ def deck(corner, converter_devices):
         "",
         "* BIAS",
         "xbias i0 i05 i06 ig0 it0 pi0 ibq yq ibin ibin2 itk ibj ibp ibk vl vdd 0 bias_mirror",
+        "xvl vl vl vdd 0 vl_regulator",
         *[f"v{pin} {pin} 0 {PARK}" for pin in UNUSED],
         "",
         "* INPUT PATH",
@@ -336,7 +337,7 @@ def report(sections):
         "",
         "## Method",
         "",
-        "We simulate bias_mirror, converter and the two input square_root cells from their xschem netlists, with the"
+        "We simulate bias_mirror, vl_regulator, converter and the two input square_root cells from their xschem netlists, with the"
         " typical control currents (I0 = 0.8 uA, I05 = 0.8 uA, I06 = 0.4 uA, IG0 = 1.58 uA, IT0 = 2.14 uA) fed from"
         f" the supply. The unused bias_mirror outputs are held at {PARK} V and each square_root output at {SUM} V, so"
         f" KP and KM are read as source currents. VIN and VREF are each driven through {SOURCE_RESISTANCE / 1e3:g} kOhm,"
@@ -351,9 +352,9 @@ def report(sections):
         f" ± {SLOPE_SPAN * 1e3:g} mV. It is multiplied by {PIN_GAIN} to give g0 at the pins.",
         "",
         f"The pair overdrive must stay within {low} to {high} V over ± {RANGE * 1e3:.0f} mV at every corner. The"
-        f" ± {SPAN * 1e3:.0f} mV figures are for information. Note that VL carries only the currents of these cells"
-        " here, not those of the whole filter, so it sits lower than in the filter and the headroom of XPA1 and"
-        " XPB1 is optimistic by the difference.",
+        f" ± {SPAN * 1e3:.0f} mV figures are for information. VL is held by vl_regulator as in the filter, but the"
+        " model sections used here carry the typical resistors, so VL reads up to 15 mV off its level in the filter"
+        " at the same corner.",
         "",
         *sections,
     ])
