@@ -2,7 +2,7 @@
 
 obetra is a square-root-domain trans-admittance universal biquad on SKY130 at 1.8 V. It is the vibration channel of an industrial condition-monitoring chip. It takes one voltage input and delivers low-pass, band-pass, high-pass, notch and all-pass currents into a current-input converter. Its natural frequency f0 tunes from 50 to 100 kHz with a bias current, and Q is set by a ratio of two control currents.
 
-We follow the state-space synthesis of Square-Root-Domain Second-Order Trans-Admittance Type Universal Filter Design (section 2). The two state equations are mapped through the MOS square law into currents, so f0 grows as the square root of I0 and Q = 1/(2 - k). The published design ran on a 3 V long-channel process. On SKY130 the translinear devices are long nfet_01v8_lvt in deep n-well with bodies tied to their sources, the loops are in up-down form with their grounded sources on a shared reference VL (about 0.49 V at tt), and each state capacitor is a bank of cap_mim_m3_1 units that two static pins set to 10, 13.3, 16.7 or 20 pF to recentre f0 against the spread of beta.
+We follow the state-space synthesis of Square-Root-Domain Second-Order Trans-Admittance Type Universal Filter Design (section 2). The two state equations are mapped through the MOS square law into currents, so f0 grows as the square root of I0 and Q = 1/(2 - k). The published design ran on a 3 V long-channel process. On SKY130 the translinear devices are long nfet_01v8_lvt in deep n-well with bodies tied to their sources, the loops are in up-down form with their grounded sources on a shared reference VL, which a regulator holds near 0.40 V, and each state capacitor is a bank of cap_mim_m3_1 units that two static pins set to 10, 13.3, 16.7 or 20 pF to recentre f0 against the spread of beta.
 
 ## Block diagram
 
@@ -16,10 +16,11 @@ We follow the state-space synthesis of Square-Root-Domain Second-Order Trans-Adm
                         ^                                   |
                         +---- Ifb ---- q_feedback <-- x1 - x2 + IB    (I05, I06)
  x1, x2, Ik, Ifb lines --> output_mirror --> ILP, IBP, IHP, INOTCH, IAP
- I0, I05, I06, IG0, IT0 --> bias_mirror (input diodes, unit copies, VL) --> every block
+ I0, I05, I06, IG0, IT0 --> bias_mirror (input diodes, unit copies) --> every block
+ vl_regulator --> VL of every loop and state capacitor
 ```
 
-The leaf cells (converter, square_root, squarer_divider, capacitor_bank, state_bias, bias_mirror, signal_mirror, output_mirror) are xschem schematics typed out by `xschem/make_schematic.py` from hand-written SPICE in `xschem/src/`, and netlisted at build time. state_core, q_feedback and the obetra top level are hand-written SPICE. state_core is the block that will be drawn. The datasheet is `doc/datasheet.md`.
+The leaf cells (converter, square_root, squarer_divider, capacitor_bank, state_bias, bias_mirror, vl_regulator, signal_mirror, output_mirror) are xschem schematics typed out by `xschem/make_schematic.py` from hand-written SPICE in `xschem/src/`, and netlisted at build time. state_core, q_feedback and the obetra top level are hand-written SPICE. state_core is the block that will be drawn. The datasheet is `doc/datasheet.md`.
 
 ## Results
 

@@ -49,7 +49,7 @@ The band-pass output keeps a floor of 0.25 uS at low frequency and the high-pass
 ## What changed for SKY130, and why
 
 - The square law holds only in strong inversion at long L, so every translinear and state device is an nfet_01v8_lvt unit of W = 0.6 um, L = 7 um, at 0.1 to 0.35 V of overdrive (doc/devices.md gives VT, β and flicker noise of the units at three corners).
-- Body effect and headroom break stacked loops, so each loop device is an nfet_01v8_lvt with its body on its source, in deep n-well, and every loop is in up-down form. The grounded side of the loops sits on VL, a shared node near 0.49 V, not on VSS, so that the floating source node of each loop has room for its sink.
+- Body effect and headroom break stacked loops, so each loop device is an nfet_01v8_lvt with its body on its source, in deep n-well, and every loop is in up-down form. The grounded side of the loops sits on VL, a shared node that a regulator holds near 0.40 V at low impedance, not on VSS, so that the floating source node of each loop has room for its sink.
 - The capacitors are cap_mim_m3_1, twelve 1.67 pF units per state, six fixed, two switched by CSEL0 and four by CSEL1, to recentre f0 against the β and MIM spread. A res_high_po_0p35 resistor of about 9 kOhm in series with each bank cancels the excess phase of the loops.
 - One converter device cannot take ±150 mV within the square-law window, so the converter is a differential pair whose two sides drive two input square-root cells. Their difference is linear under the square law, and βc drops out of g0.
 - A state at zero current is an operating point of the loops on SKY130 as in any companding filter, so each state has a start-up branch and each squarer/divider a blocking diode and a pull-up that keep it from latching off.
