@@ -353,7 +353,7 @@ def report(sections):
         "",
         f"The pair overdrive must stay within {low} to {high} V over ± {RANGE * 1e3:.0f} mV at every corner. The"
         f" ± {SPAN * 1e3:.0f} mV figures are for information. VL is held by vl_regulator as in the filter, but the"
-        " model sections used here carry the typical resistors, so VL reads up to 15 mV off its level in the filter"
+        " model sections used here carry the typical resistors, so VL reads up to 16 mV off its level in the filter"
         " at the same corner.",
         "",
         *sections,

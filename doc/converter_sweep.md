@@ -13,7 +13,7 @@ We simulate bias_mirror, vl_regulator, converter and the two input square_root c
 - The Ik linearity is the largest departure of (KP − KM)/2 from its least-squares line, in percent of the swing of that line over the same range. The 2 mV grid has no point at ± 75 mV, so the narrow figure is taken over the points inside it.
 - The internal transconductance is the slope of (KP − KM)/2 at vin = vref, from a parabola fitted over ± 10 mV. It is multiplied by 4 to give g0 at the pins.
 
-The pair overdrive must stay within 0.12 to 0.33 V over ± 150 mV at every corner. The ± 200 mV figures are for information. VL is held by vl_regulator as in the filter, but the model sections used here carry the typical resistors, so VL reads up to 15 mV off its level in the filter at the same corner.
+The pair overdrive must stay within 0.12 to 0.33 V over ± 150 mV at every corner. The ± 200 mV figures are for information. VL is held by vl_regulator as in the filter, but the model sections used here carry the typical resistors, so VL reads up to 16 mV off its level in the filter at the same corner.
 
 ## ss_cold (ss, 1.62 V, -40 C)
 
@@ -30,10 +30,10 @@ The pair overdrive must stay within 0.12 to 0.33 V over ± 150 mV at every corne
 | Smallest VDS − VDSAT over +/-150 mV (V) (`headroom_min_v`) | 0.08875 |  |  |
 | Device with the smallest VDS − VDSAT (`headroom_min_device`) | XMA |  |  |
 | Ik deviation from its line over +/-150 mV (%) (`ik_linearity_pct`) | 0.1016 |  |  |
-| Ik deviation from its line over +/-75 mV (%) (`ik_linearity_pct_75`) | 0.04049 |  |  |
+| Ik deviation from its line over +/-75 mV (%) (`ik_linearity_pct_75`) | 0.04055 |  |  |
 | Slope of Ik at vin = vref (uS) (`g0_internal_us`) | 1.345 |  |  |
 | g0 at the pins, 4 times the slope (uS) (`g0_pin_us`) | 5.379 |  |  |
-| VL at vin = vref (V) (`vl_v`) | 0.4023 |  |  |
+| VL at vin = vref (V) (`vl_v`) | 0.4024 |  |  |
 | Pair overdrive inside its window (`window_ok`) | 0 | 1 | FAIL |
 
 The pair leaves its window at ss_cold:
@@ -55,11 +55,11 @@ The pair leaves its window at ss_cold:
 | XMB overdrive, highest over +/-200 mV (V) (`vov_mb_max_v_200`) | 0.2375 |  |  |
 | Smallest VDS − VDSAT over +/-150 mV (V) (`headroom_min_v`) | 0.2013 |  |  |
 | Device with the smallest VDS − VDSAT (`headroom_min_device`) | XT1 |  |  |
-| Ik deviation from its line over +/-150 mV (%) (`ik_linearity_pct`) | 0.008478 |  |  |
-| Ik deviation from its line over +/-75 mV (%) (`ik_linearity_pct_75`) | 0.01048 |  |  |
+| Ik deviation from its line over +/-150 mV (%) (`ik_linearity_pct`) | 0.008465 |  |  |
+| Ik deviation from its line over +/-75 mV (%) (`ik_linearity_pct_75`) | 0.01047 |  |  |
 | Slope of Ik at vin = vref (uS) (`g0_internal_us`) | 1.582 |  |  |
-| g0 at the pins, 4 times the slope (uS) (`g0_pin_us`) | 6.328 |  |  |
-| VL at vin = vref (V) (`vl_v`) | 0.4002 |  |  |
+| g0 at the pins, 4 times the slope (uS) (`g0_pin_us`) | 6.327 |  |  |
+| VL at vin = vref (V) (`vl_v`) | 0.4001 |  |  |
 | Pair overdrive inside its window (`window_ok`) | 0 | 1 | FAIL |
 
 The pair leaves its window at ff_cold:
@@ -81,9 +81,9 @@ The pair leaves its window at ff_cold:
 | XMB overdrive, highest over +/-200 mV (V) (`vov_mb_max_v_200`) | 0.3224 |  |  |
 | Smallest VDS − VDSAT over +/-150 mV (V) (`headroom_min_v`) | 0.1883 |  |  |
 | Device with the smallest VDS − VDSAT (`headroom_min_device`) | XT1 |  |  |
-| Ik deviation from its line over +/-150 mV (%) (`ik_linearity_pct`) | 0.02199 |  |  |
-| Ik deviation from its line over +/-75 mV (%) (`ik_linearity_pct_75`) | 0.01393 |  |  |
-| Slope of Ik at vin = vref (uS) (`g0_internal_us`) | 1.194 |  |  |
-| g0 at the pins, 4 times the slope (uS) (`g0_pin_us`) | 4.776 |  |  |
-| VL at vin = vref (V) (`vl_v`) | 0.3952 |  |  |
+| Ik deviation from its line over +/-150 mV (%) (`ik_linearity_pct`) | 0.02324 |  |  |
+| Ik deviation from its line over +/-75 mV (%) (`ik_linearity_pct_75`) | 0.01381 |  |  |
+| Slope of Ik at vin = vref (uS) (`g0_internal_us`) | 1.193 |  |  |
+| g0 at the pins, 4 times the slope (uS) (`g0_pin_us`) | 4.772 |  |  |
+| VL at vin = vref (V) (`vl_v`) | 0.3958 |  |  |
 | Pair overdrive inside its window (`window_ok`) | 1 | 1 | pass |
