@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import operating_point  # noqa: E402
 from devices import FitError, fit_square_law  # noqa: E402
 from model import biquad, tune  # noqa: E402
 
@@ -26,6 +27,8 @@ THD_FREQUENCY = 10e3
 SETTLE_BAND = 2e-3  # state capacitor band of the start-up row, volts
 FINAL_TOLERANCE = 5e-3  # start-up end point against the AC operating point, volts
 VL_GUESS = 0.40  # VL regulator level
+CONTROLS = (("i0", "ii0"), ("i05", "ii05"), ("i06", "ii06"), ("ig0", "iig0"), ("it0", "iit0"))  # pin, bench source
+SELECT_NETS = ("cs0", "cs1")
 
 
 class BenchError(RuntimeError):
@@ -120,7 +123,7 @@ def top(point, source="", ramp=None, late=None, code_step=None):
         "vreference ref 0 1.0",
         "rref ref vref 1k",
     ]
-    for pin, name in (("i0", "ii0"), ("i05", "ii05"), ("i06", "ii06"), ("ig0", "iig0"), ("it0", "iit0")):
+    for pin, name in CONTROLS:
         if control_scale == "1":
             lines.append(f"i{pin} vdd {pin} {{{name}}}")
         else:
@@ -134,13 +137,64 @@ def top(point, source="", ramp=None, late=None, code_step=None):
     return "\n".join(lines)
 
 
-def ac_run(sim, point, name="ac"):
-    control = f"op\nac dec 100 100 4meg\nwrdata {name}.txt " + " ".join(f"i({meter})" for meter in OUTPUTS.values())
-    sim.run(name, top(point), control)
+def ac_run(sim, point, name="ac", probe=None):
+    control = f"op\n{probe.control if probe else ''}\nac dec 100 100 4meg\nwrdata {name}.txt " + " ".join(f"i({meter})" for meter in OUTPUTS.values())
+    log = sim.run(name, top(point), control)
+    if probe:
+        probe.read(log)
     data = sim.data(f"{name}.txt")
     f = data[:, 0]
     responses = {output: data[:, 1 + 3 * index] + 1j * data[:, 2 + 3 * index] for index, output in enumerate(OUTPUTS)}
     return f, responses
+
+
+# OPERATING POINT
+class Probe:
+    """Every device's vds, vdsat and id, and every current into VDD, printed after the operating point."""
+
+    def __init__(self, sim, point, name):
+        try:
+            listing = sim.run(f"{name}_listing", top(point), "listing e")
+            self.elements = operating_point.elements(listing)
+        except operating_point.OperatingPointError as error:
+            raise BenchError(f"circuit listing of {name}: {error}") from None
+        self.devices = [element for element in self.elements if element.kind == "m"]
+        source = [element for element in self.elements if element.name == "vsupply"]
+        self.supplied = operating_point.on_supply(self.elements, "vdd", "vsupply") + source
+        self.control = operating_point.requests(self.devices, self.supplied)
+        self.found = None
+
+    def read(self, log):
+        try:
+            self.found = operating_point.values(log, operating_point.wanted(self.devices, self.supplied))
+        except operating_point.OperatingPointError as error:
+            raise BenchError(f"operating point: {error}") from None
+
+    def headroom(self):
+        held, excluded = operating_point.margins(self.devices, self.found, SELECT_NETS)
+        try:
+            name, margin = operating_point.worst(held)
+        except operating_point.OperatingPointError as error:
+            raise BenchError(str(error)) from None
+        return name, margin, held, excluded
+
+    def supply(self):
+        instances = operating_point.top_instances((ROOT / "spice" / "obetra.spice").read_text())
+        controls = {source for _, source in CONTROLS}
+        try:
+            return operating_point.supply_by_block(self.elements, self.found, "vdd", "vsupply", "xdut", instances, controls)
+        except operating_point.OperatingPointError as error:
+            raise BenchError(str(error)) from None
+
+
+def print_headroom(probe, suffix=""):
+    name, margin, held, excluded = probe.headroom()
+    found = probe.found
+    print(f"  headroom{suffix}: {operating_point.short_name(name)}, vds {found[(name, 'vds')]:.4f} V, vdsat {found[(name, 'vdsat')]:.4f} V,"
+          f" {len(held)} devices held to saturation")
+    for reason, names in sorted(excluded.items()):
+        print(f"  headroom{suffix} leaves out {len(names)} as {reason}: " + " ".join(operating_point.short_name(item) for item in names))
+    print(f"headroom{suffix}_mv = {margin * 1e3:.4g}")
 
 
 def measure_ac(f, responses):
@@ -186,14 +240,28 @@ def bench_tune(sim):
 def bench_f0range(sim):
     _, point, *_ = tuned(sim, targets())
     for label, current in (("min", tune.I0_MIN), ("max", tune.I0_MAX)):
-        f, responses = ac_run(sim, tune.with_i0(point, current), f"ac_{label}")
+        end = tune.with_i0(point, current)
+        probe = Probe(sim, end, f"ac_{label}")
+        f, responses = ac_run(sim, end, f"ac_{label}", probe)
         print(f"f0_{label}_khz = {measure_ac(f, responses)['f0_hz'] / 1e3:.4g}")
+        print_headroom(probe, f"_{label}")
     print(f"code = {point.code}")
+
+
+def print_supply(probe):
+    blocks, total, error = probe.supply()
+    for block, current in sorted(blocks.items()):
+        print(f"supply_ua_{block} = {current * 1e6:.4g}")
+    print(f"supply_ua_total = {total * 1e6:.4g}")
+    print(f"  supply by block adds up to {sum(blocks.values()) * 1e6:.4f} uA against {total * 1e6:.4f} uA from the source ({error * 100:+.3f} %)")
+    if abs(error) > operating_point.CLOSURE:
+        raise BenchError(f"the supply currents by block miss the total by {error * 100:+.2f} %")
 
 
 def bench_ac(sim):
     _, point, *_ = tuned(sim, targets())
-    f, responses = ac_run(sim, point)
+    probe = Probe(sim, point, "ac")
+    f, responses = ac_run(sim, point, probe=probe)
     found = measure_ac(f, responses)
     count, details = biquad.outputs_ok(f, responses, found["f0_hz"], found["q"], found["g0_s"])
     for output, checks in details.items():
@@ -207,6 +275,8 @@ def bench_ac(sim):
     print(f"g0_us = {found['g0_s'] * 1e6:.4g}")
     print(f"bp_peak = {found['bp_peak_s'] * 1e6:.4g}")
     print(f"outputs_ok = {count}")
+    print_headroom(probe)
+    print_supply(probe)
 
 
 def fourier(log, frequency_hz):
