@@ -154,7 +154,8 @@ class Probe:
 
     def __init__(self, sim, point, name):
         try:
-            listing = sim.run(f"{name}_listing", top(point), "listing e")
+            # Batch ngspice calls a deck with no analysis an error, so the listing run solves the operating point too.
+            listing = sim.run(f"{name}_listing", top(point), "listing e\nop")
             self.elements = operating_point.elements(listing)
         except operating_point.OperatingPointError as error:
             raise BenchError(f"circuit listing of {name}: {error}") from None
@@ -190,8 +191,8 @@ class Probe:
 def print_headroom(probe, suffix=""):
     name, margin, held, excluded = probe.headroom()
     found = probe.found
-    print(f"  headroom{suffix}: {operating_point.short_name(name)}, vds {found[(name, 'vds')]:.4f} V, vdsat {found[(name, 'vdsat')]:.4f} V,"
-          f" {len(held)} devices held to saturation")
+    print(f"  headroom{suffix} is least in {operating_point.short_name(name)}: vds {found[(name, 'vds')]:.4f} V against vdsat {found[(name, 'vdsat')]:.4f} V,"
+          f" of {len(held)} devices held to saturation")
     for reason, names in sorted(excluded.items()):
         print(f"  headroom{suffix} leaves out {len(names)} as {reason}: " + " ".join(operating_point.short_name(item) for item in names))
     print(f"headroom{suffix}_mv = {margin * 1e3:.4g}")

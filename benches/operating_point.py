@@ -6,8 +6,6 @@ CARD = re.compile(r"^\s*(\d+)\s*:\s*([a-z]\S*)(.*)$", re.IGNORECASE)
 VALUE = re.compile(r"^(@(\S+)\[(\w+)\]|i\((\S+)\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
 BEGIN = "operating point begin"
 END = "operating point end"
-OFF_CURRENT = 1e-9  # amperes
-CLOSED_VDS = 0.02  # volts
 CLOSURE = 0.01
 KIT_DEVICE = re.compile(r"\.m?sky130_fd_pr__\w+$", re.IGNORECASE)
 NODES = {"m": 4, "r": 2, "c": 2, "i": 2, "v": 2, "b": 2, "d": 2}
@@ -118,23 +116,35 @@ def short_name(name):
     return KIT_DEVICE.sub("", name.removeprefix("m."))
 
 
-def exclusion(device, found, select_nets):
-    """Why a device is not held to saturation, or None when it is."""
-    drain, gate, source, _ = device.nodes
-    if gate in select_nets:
-        return "capacitor switch"
-    if abs(found[(device.name, "id")]) < OFF_CURRENT:
-        return "off"
-    if abs(found[(device.name, "vds")]) < CLOSED_VDS:
-        return "closed switch"
-    return None
+# A device is left out of the headroom figure by its role in the circuit, read from its connections, never by
+# its name or its operating point, because an extracted core renumbers its devices and a device that collapsed
+# into triode must still count. Capacitor switches are closed switches on a select net. A diode-connected device
+# is saturated whenever it conducts, and the blocking diodes and the start-up feed are diodes that sit off by
+# design. A start-up shunt (a device that diverts the feed around a diode into the node at its own gate) and a
+# dummy with its drain on its source sit at a VDS near zero by design.
+def roles(devices, select_nets):
+    """Why each device is not held to saturation, by name; devices held to saturation are absent."""
+    diodes = [device for device in devices if device.nodes[0] == device.nodes[1]]
+    found = {}
+    for device in devices:
+        drain, gate, source, _ = device.nodes
+        if gate in select_nets:
+            found[device.name] = "capacitor switch"
+        elif drain == source:
+            found[device.name] = "shorted dummy"
+        elif drain == gate:
+            found[device.name] = "diode"
+        elif any(diode.polarity == device.polarity and diode.nodes[0] == drain and diode.nodes[2] == gate for diode in diodes):
+            found[device.name] = "start-up shunt"
+    return found
 
 
 def margins(devices, found, select_nets):
     """VDS - VDSAT of every device held to saturation, and the excluded ones by reason."""
     held, excluded = {}, {}
+    left_out = roles(devices, select_nets)
     for device in devices:
-        reason = exclusion(device, found, select_nets)
+        reason = left_out.get(device.name)
         if reason:
             excluded.setdefault(reason, []).append(device.name)
         else:
