@@ -161,6 +161,8 @@ class Probe:
             raise BenchError(f"circuit listing of {name}: {error}") from None
         self.devices = [element for element in self.elements if element.kind == "m"]
         source = [element for element in self.elements if element.name == "vsupply"]
+        if not source:
+            raise BenchError(f"the listing of {name} holds no vsupply")
         self.supplied = operating_point.on_supply(self.elements, "vdd", "vsupply") + source
         self.control = operating_point.requests(self.devices, self.supplied)
         self.found = None
@@ -180,9 +182,9 @@ class Probe:
         return name, margin, held, excluded
 
     def supply(self):
-        instances = operating_point.top_instances((ROOT / "spice" / "obetra.spice").read_text())
         controls = {source for _, source in CONTROLS}
         try:
+            instances = operating_point.top_instances((ROOT / "spice" / "obetra.spice").read_text())
             return operating_point.supply_by_block(self.elements, self.found, "vdd", "vsupply", "xdut", instances, controls)
         except operating_point.OperatingPointError as error:
             raise BenchError(str(error)) from None
@@ -210,15 +212,14 @@ def tuned(sim, targets):
     beta_c, _ = fit_beta(sim, CONVERTER)
     codes = capacitances(sim)
     first = tune.tune(*targets, beta_u, beta_c, codes)
-    corner = tune.typical(first)
 
     # The state nodes are guessed for the operating point, because a state at zero current also
     # solves the DC equations. The startup bench shows that a supply ramp reaches the right one.
-    guess = VL_GUESS + vt + math.sqrt(2 * (corner.it0 / 4) / beta_u)
+    guess = VL_GUESS + vt + math.sqrt(2 * (first.it0 / 4) / beta_u)
     sim.nodeset = f".nodeset v(xdut.c1)={guess:.4f} v(xdut.c2)={guess:.4f} v(xdut.vl)={VL_GUESS}"
-    f, responses = ac_run(sim, corner, "tune_ac")
+    f, responses = ac_run(sim, first, "tune_ac")
     measured = measure_ac(f, responses)["f0_hz"]
-    return first, tune.correct(corner, measured), beta_u, beta_c, codes
+    return first, tune.correct(first, measured), beta_u, beta_c, codes
 
 
 def targets():
@@ -234,7 +235,7 @@ def bench_tune(sim):
         print(f"c{code}_pf = {capacitance * 1e12:.4g}")
     print("corner tune, before the AC correction:")
     print(tune.format_point(first).replace(" = ", "_first = "))
-    print("applied (I0 and code at this corner, the rest at typical):")
+    print("applied, with I0 corrected by the AC run:")
     print(tune.format_point(point))
 
 
@@ -244,25 +245,31 @@ def bench_f0range(sim):
         end = tune.with_i0(point, current)
         probe = Probe(sim, end, f"ac_{label}")
         f, responses = ac_run(sim, end, f"ac_{label}", probe)
-        print(f"f0_{label}_khz = {measure_ac(f, responses)['f0_hz'] / 1e3:.4g}")
         print_headroom(probe, f"_{label}")
+        print(f"f0_{label}_khz = {measure_ac(f, responses)['f0_hz'] / 1e3:.4g}")
     print(f"code = {point.code}")
 
 
 def print_supply(probe):
-    blocks, total, error = probe.supply()
+    blocks, total = probe.supply()
     for block, current in sorted(blocks.items()):
         print(f"supply_ua_{block} = {current * 1e6:.4g}")
     print(f"supply_ua_total = {total * 1e6:.4g}")
-    print(f"  supply by block adds up to {sum(blocks.values()) * 1e6:.4f} uA against {total * 1e6:.4f} uA from the source ({error * 100:+.3f} %)")
-    if abs(error) > operating_point.CLOSURE:
-        raise BenchError(f"the supply currents by block miss the total by {error * 100:+.2f} %")
+    print(f"  supply by block adds up to {sum(blocks.values()) * 1e6:.4f} uA against {total * 1e6:.4f} uA from the source")
+    try:
+        operating_point.closure(blocks, total)
+    except operating_point.OperatingPointError as error:
+        raise BenchError(str(error)) from None
 
 
 def bench_ac(sim):
     _, point, *_ = tuned(sim, targets())
     probe = Probe(sim, point, "ac")
     f, responses = ac_run(sim, point, probe=probe)
+
+    # The operating point figures come first, so that they are in the log where the filter is no biquad.
+    print_headroom(probe)
+    print_supply(probe)
     found = measure_ac(f, responses)
     count, details = biquad.outputs_ok(f, responses, found["f0_hz"], found["q"], found["g0_s"])
     for output, checks in details.items():
@@ -276,8 +283,6 @@ def bench_ac(sim):
     print(f"g0_us = {found['g0_s'] * 1e6:.4g}")
     print(f"bp_peak = {found['bp_peak_s'] * 1e6:.4g}")
     print(f"outputs_ok = {count}")
-    print_headroom(probe)
-    print_supply(probe)
 
 
 def fourier(log, frequency_hz):

@@ -2,13 +2,14 @@ import math
 import re
 from dataclasses import dataclass
 
-CARD = re.compile(r"^\s*(\d+)\s*:\s*([a-z]\S*)(.*)$", re.IGNORECASE)
+CARD = re.compile(r"^\s*(\d+)\s*:\s*(\S+)(.*)$")
 VALUE = re.compile(r"^(@(\S+)\[(\w+)\]|i\((\S+)\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
 BEGIN = "operating point begin"
 END = "operating point end"
-CLOSURE = 0.01
+CLOSURE = 0.01  # supply by block against the source, relative
 KIT_DEVICE = re.compile(r"\.m?sky130_fd_pr__\w+$", re.IGNORECASE)
-NODES = {"m": 4, "r": 2, "c": 2, "i": 2, "v": 2, "b": 2, "d": 2}
+NODES = {"m": 4, "r": 2, "c": 2, "i": 2, "v": 2, "d": 2}
+CURRENTS = {"i": "current", "r": "i", "d": "id", "v": "i"}  # parameter that gives an element's current
 ALIASES = {"state_core": "state", "square_root": "input_root"}
 
 
@@ -28,19 +29,14 @@ class Element:
 def elements(listing):
     """Elements of the flattened circuit from ngspice's `listing e`."""
     found = []
-    for line in listing.splitlines():
-        match = CARD.match(line)
-        if not match or match[1] == "1":  # card 1 is the title
-            continue
+    cards = [match for match in map(CARD.match, listing.splitlines()) if match]
+    for match in cards[1:]:  # the first card is the title
         name = match[2].lower()
         kind = name[0]
-        if kind in ".*+" or not kind.isalpha():
+        if not kind.isalpha():
             continue
-        words = match[3].split()
-        count = NODES.get(kind)
-        if count is None:
-            found.append(Element(name, kind, tuple(word.lower() for word in words[:2])))
-            continue
+        words = [word.lower() for word in match[3].split()]
+        count = NODES.get(kind, 2)
         if len(words) < count:
             raise OperatingPointError(f"listing line of {name} has {len(words)} nodes, not {count}")
         polarity = ""
@@ -49,33 +45,40 @@ def elements(listing):
             polarity = "p" if "pfet" in device else "n" if "nfet" in device else ""
             if not polarity:
                 raise OperatingPointError(f"{name} is no kit nfet or pfet, so its polarity is unknown")
-        found.append(Element(name, kind, tuple(word.lower() for word in words[:count]), polarity))
+        found.append(Element(name, kind, tuple(words[:count]), polarity))
     if not any(element.kind == "m" for element in found):
         raise OperatingPointError("the listing holds no MOS device")
     return found
 
 
+def on_supply(all_elements, supply, source):
+    """Elements other than MOS devices and the source with a terminal on the supply net."""
+    return [element for element in all_elements if supply in element.nodes and element.name != source and element.kind != "m"]
+
+
 # VALUES
 def requests(devices, supply_elements):
-    """Print lines for every MOS device's vds, vdsat and id, and every current into the supply net."""
+    """ngspice lines that print every MOS device's vds, vdsat and id, and the current of every supply element."""
     lines = ["set width=1000", f"echo {BEGIN}"]
     for device in devices:
         lines.append(f"print @{device.name}[vds] @{device.name}[vdsat] @{device.name}[id]")
     for element in supply_elements:
-        if element.kind in "ib":
-            lines.append(f"print @{element.name}[{'current' if element.kind == 'i' else 'i'}]")
-        elif element.kind == "r":
-            lines.append(f"print @{element.name}[i]")
-        elif element.kind == "d":
-            lines.append(f"print @{element.name}[id]")
-        elif element.kind == "v":
+        if element.kind == "v":
             lines.append(f"print i({element.name})")
+        elif element.kind in CURRENTS:
+            lines.append(f"print @{element.name}[{CURRENTS[element.kind]}]")
     lines.append(f"echo {END}")
     return "\n".join(lines)
 
 
-def values(log, wanted):
-    """Values printed between the markers, keyed (name, parameter); every line there must parse, and every wanted one must come once."""
+def wanted(devices, supply_elements):
+    keys = [(device.name, parameter) for device in devices for parameter in ("vds", "vdsat", "id")]
+    keys += [(element.name, CURRENTS[element.kind]) for element in supply_elements if element.kind in CURRENTS]
+    return keys
+
+
+def values(log, keys):
+    """Values printed between the markers, by (name, parameter). Every line there must parse and every key must come once."""
     if log.count(BEGIN) != 1 or log.count(END) != 1 or log.index(BEGIN) > log.index(END):
         raise OperatingPointError("the operating point section is missing or repeated in the log")
     section = log[log.index(BEGIN) + len(BEGIN):log.index(END)]
@@ -96,19 +99,10 @@ def values(log, wanted):
         if key in found:
             raise OperatingPointError(f"{key[0]} {key[1]} is printed twice")
         found[key] = number
-    missing = [f"{name} {parameter}" for name, parameter in wanted if (name, parameter) not in found]
+    missing = [f"{name} {parameter}" for name, parameter in keys if (name, parameter) not in found]
     if missing:
-        raise OperatingPointError(f"no value for {len(missing)} of {len(wanted)}, first {missing[0]}")
+        raise OperatingPointError(f"no value for {len(missing)} of {len(keys)}, first {missing[0]}")
     return found
-
-
-def wanted(devices, supply_elements):
-    keys = [(device.name, parameter) for device in devices for parameter in ("vds", "vdsat", "id")]
-    for element in supply_elements:
-        parameter = {"i": "current", "b": "i", "r": "i", "d": "id", "v": "i"}.get(element.kind)
-        if parameter:
-            keys.append((element.name, parameter))
-    return keys
 
 
 # HEADROOM
@@ -116,14 +110,14 @@ def short_name(name):
     return KIT_DEVICE.sub("", name.removeprefix("m."))
 
 
-# A device is left out of the headroom figure by its role in the circuit, read from its connections, never by
-# its name or its operating point, because an extracted core renumbers its devices and a device that collapsed
+# A device is left out of the headroom figure by its role, read from its connections. Neither its name nor its
+# operating point may decide, because an extracted core renumbers its devices and a device that has collapsed
 # into triode must still count. Capacitor switches are closed switches on a select net. A diode-connected device
 # is saturated whenever it conducts, and the blocking diodes and the start-up feed are diodes that sit off by
-# design. A start-up shunt (a device that diverts the feed around a diode into the node at its own gate) and a
-# dummy with its drain on its source sit at a VDS near zero by design.
+# design. A start-up shunt (a device that takes the feed past a diode whose cathode drives the shunt's own gate)
+# and a dummy with its drain on its source sit at a VDS near zero by design.
 def roles(devices, select_nets):
-    """Why each device is not held to saturation, by name; devices held to saturation are absent."""
+    """Reason by name for each device that is not held to saturation."""
     diodes = [device for device in devices if device.nodes[0] == device.nodes[1]]
     found = {}
     for device in devices:
@@ -140,7 +134,7 @@ def roles(devices, select_nets):
 
 
 def margins(devices, found, select_nets):
-    """VDS - VDSAT of every device held to saturation, and the excluded ones by reason."""
+    """VDS - VDSAT of every device held to saturation, and the names left out by reason."""
     held, excluded = {}, {}
     left_out = roles(devices, select_nets)
     for device in devices:
@@ -153,11 +147,11 @@ def margins(devices, found, select_nets):
 
 
 def worst(margins_by_device):
-    """Device with the smallest margin; a tie goes to the first name in sorted order."""
+    """Device with the smallest margin. A tie goes to the first name in sorted order."""
     if not margins_by_device:
         raise OperatingPointError("no device is held to saturation")
     for name, margin in margins_by_device.items():
-        if not isinstance(margin, (int, float)) or not math.isfinite(margin):
+        if isinstance(margin, bool) or not isinstance(margin, (int, float)) or not math.isfinite(margin):
             raise OperatingPointError(f"{name} has no margin")
     return min(sorted(margins_by_device.items()), key=lambda item: item[1])
 
@@ -165,36 +159,22 @@ def worst(margins_by_device):
 # SUPPLY CURRENT
 def drawn(element, found, supply):
     """Current that an element draws from the supply net, in amperes."""
-    nodes = element.nodes
     if element.kind == "m":
-        # ngspice reports vds and id of a pfet with their signs turned, so id flows from source to drain.
+        # ngspice gives the id of a pfet with its sign turned, so it is positive from source to drain.
         current = found[(element.name, "id")]
-        drain, _, source, _ = nodes
+        drain, _, source, _ = element.nodes
         into_drain = current if element.polarity == "n" else -current
         return into_drain * (drain == supply) - into_drain * (source == supply)
     if element.kind == "c":
         return 0.0
-    parameter = {"i": "current", "b": "i", "r": "i", "d": "id", "v": "i"}.get(element.kind)
-    if parameter is None:
+    if element.kind not in CURRENTS:
         raise OperatingPointError(f"{element.name} is on the supply, and its current cannot be read")
-    current = found[(element.name, parameter)]
-    return current * (nodes[0] == supply) - current * (nodes[1] == supply)
-
-
-def block_of(name, dut, instances, controls):
-    """Block label of an element: the cell of its instance under the filter, or the bench's control sources."""
-    parts = name.split(".")
-    if len(parts) >= 3 and parts[1] == dut:
-        return instances.get(parts[2], "obetra")
-    if len(parts) == 2 and parts[1] == dut:
-        return "obetra"
-    if name in controls:
-        return "controls"
-    return "bench"
+    current = found[(element.name, CURRENTS[element.kind])]
+    return current * (element.nodes[0] == supply) - current * (element.nodes[1] == supply)
 
 
 def labels(instances):
-    """Figure labels of the filter's instances: the cell name, numbered in netlist order where it repeats."""
+    """Figure label of each instance of the filter: its cell, numbered in netlist order where the cell repeats."""
     cells = list(instances.values())
     counters, result = {}, {}
     for instance, cell in instances.items():
@@ -207,8 +187,20 @@ def labels(instances):
     return result
 
 
+def block_of(name, dut, named, controls):
+    """Block label of an element: the instance of the filter that holds it, or the bench's control sources."""
+    parts = name.split(".")
+    if len(parts) >= 3 and parts[1] == dut:
+        return named.get(parts[2], "obetra")
+    if len(parts) == 2 and parts[1] == dut:
+        return "obetra"
+    if name in controls:
+        return "controls"
+    return "bench"
+
+
 def supply_by_block(all_elements, found, supply, source, dut, instances, controls):
-    """Supply current by block, the total from the supply source, and the relative closure error."""
+    """Supply current by block and the total that the source delivers, in amperes."""
     named = labels(instances)
     blocks = {}
     for element in all_elements:
@@ -219,12 +211,15 @@ def supply_by_block(all_elements, found, supply, source, dut, instances, control
     total = -found[(source, "i")]
     if not total > 0:
         raise OperatingPointError(f"the supply delivers {total * 1e6:.4g} uA")
+    return blocks, total
+
+
+def closure(blocks, total):
+    """Relative error of the blocks' sum against the total, which must stay within CLOSURE."""
     error = (sum(blocks.values()) - total) / total
-    return blocks, total, error
-
-
-def on_supply(all_elements, supply, source):
-    return [element for element in all_elements if supply in element.nodes and element.name != source and element.kind != "m"]
+    if not abs(error) <= CLOSURE:
+        raise OperatingPointError(f"the supply currents by block miss the source's {total * 1e6:.4g} uA by {error * 100:+.2f} %")
+    return error
 
 
 def top_instances(text, cell="obetra"):
@@ -237,7 +232,7 @@ def top_instances(text, cell="obetra"):
         head = words[0].lower()
         if head == ".subckt":
             inside = len(words) > 1 and words[1].lower() == cell
-        elif head == ".ends":
+        elif head.startswith(".ends"):
             inside = False
         elif inside and head.startswith("x"):
             called = [word for word in words[1:] if "=" not in word]

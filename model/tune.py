@@ -13,7 +13,6 @@ F_TOP = 100e3
 Q_MIN = 0.5
 Q_MAX = 10.0
 CODES = ("00", "01", "10", "11")  # CSEL1 CSEL0
-BETA_U_TYPICAL = 15.84e-6  # state unit beta fitted by the tune bench at tt; IG0 and IT0 are set from it at every corner
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkg])?", re.IGNORECASE)
@@ -37,7 +36,7 @@ class TunePoint:
     it0: float
     vov0: float
     margins: tuple  # bottom, top
-    beta_u: float = BETA_U_TYPICAL  # state unit beta that the tune used
+    beta_u: float  # state unit beta fitted at the corner
 
 
 def parse_value(text, positive=True):
@@ -146,12 +145,6 @@ def correct(point, f0_measured):
             f" outside {I0_MIN * 1e6:g} to {I0_MAX * 1e6:g} uA"
         )
     return replace(point, i0=i0)
-
-
-def typical(point):
-    """The corner's I0 and code with IG0 and IT0 as tuned at tt, since g0 and the state current are not trimmed."""
-    g0 = math.sqrt(point.ig0 * point.beta_u)
-    return replace(point, ig0=g0**2 / BETA_U_TYPICAL, it0=4 * (BETA_U_TYPICAL / 2) * VX**2)
 
 
 def with_i0(point, i0):

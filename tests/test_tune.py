@@ -146,6 +146,28 @@ def test_swapped_betas_are_seen():
     assert swapped.i0 != pytest.approx(right.i0, rel=0.05)
 
 
+@pytest.mark.parametrize(
+    "beta_u, ig0, it0",
+    [(25.2e-6, 0.99206e-6, 3.40704e-6), (11.4e-6, 2.19298e-6, 1.54128e-6)],
+    ids=["ff_cold", "ss_hot"],
+)
+def test_corner_beta_sets_ig0_and_it0(beta_u, ig0, it0):
+    # IG0 = G0^2 / beta_u and IT0 = 2 beta_u VX^2 follow the beta fitted at the corner, with 5 uS and 0.26 V
+    point = tune("80k", 1, "5u", beta_u, BETA_C, TT_BANK)
+    assert point.beta_u == beta_u
+    assert point.ig0 == pytest.approx(ig0, rel=1e-4)
+    assert point.it0 == pytest.approx(it0, rel=1e-4)
+    assert math.sqrt(point.beta_u * point.ig0) == pytest.approx(5e-6, rel=1e-9)
+    assert (point.i05, point.i06) == (pytest.approx(0.8e-6, rel=1e-9), pytest.approx(0.4e-6, rel=1e-9))
+
+
+def test_corner_beta_moves_ig0_and_it0_apart():
+    fast = tune("80k", 1, "5u", 2 * BETA_U, BETA_C, TT_BANK)
+    slow = tune("80k", 1, "5u", BETA_U, BETA_C, TT_BANK)
+    assert fast.ig0 == pytest.approx(slow.ig0 / 2, rel=1e-9)
+    assert fast.it0 == pytest.approx(slow.it0 * 2, rel=1e-9)
+
+
 @pytest.mark.parametrize("q, k", [(2, 1.5), (1.25, 1.2), (0.8, 0.75)])
 def test_q_sets_i05(q, k):
     point = tune("80k", q, "5u", BETA_U, BETA_C, TT_BANK)
@@ -201,7 +223,7 @@ def test_correction_known_answer():
     assert low.i0 == pytest.approx(point.i0 * (80 / 72) ** 2, rel=1e-12)
     assert high.i0 == pytest.approx(point.i0 * (80 / 88) ** 2, rel=1e-12)
     assert low.i0 > point.i0 > high.i0
-    assert (low.code, low.ig0, low.i05) == (point.code, point.ig0, point.i05)
+    assert (low.code, low.ig0, low.it0, low.i05) == (point.code, point.ig0, point.it0, point.i05)
 
 
 @pytest.mark.parametrize("measured", [0, -80e3, float("nan"), float("inf"), "", "garbled"])
