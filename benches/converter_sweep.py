@@ -9,6 +9,12 @@ from pathlib import Path
 import numpy
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from devices import FitError, fit_square_law  # noqa: E402
+from model import tune  # noqa: E402
+
 REPORT = ROOT / "doc" / "converter_sweep.md"
 RUNS = ROOT / "build" / "converter_sweep"
 NETLISTS = ROOT / "build" / "netlist"
@@ -19,7 +25,9 @@ CORNERS = [  # name, model section, supply, temperature
     ("ff_cold", "ff", 1.98, -40),
     ("ff_hot", "ff", 1.98, 85),
 ]
-CONTROLS = {"i0": 0.8e-6, "i05": 0.8e-6, "i06": 0.4e-6, "ig0": 1.58e-6, "it0": 2.14e-6}  # typical, amperes
+CONTROLS = {"i0": 0.8e-6, "i05": 0.8e-6, "i06": 0.4e-6}  # typical, amperes
+G0 = 5e-6  # target of the tune, siemens
+UNIT = "W=0.6 L=7 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78"  # state unit, nfet_01v8_lvt, as fitted by the tune
 UNUSED = ("ibq", "itk", "ibj", "ibp", "ibk")  # bias_mirror outputs that feed other blocks
 PARK = 0.7  # unused outputs, volts
 SUM = 0.65  # square_root outputs, volts
@@ -136,7 +144,61 @@ def probe(instance, model, parameter):
     return f"@m.xconv.{instance.lower()}.m{model}[{parameter}]"
 
 
-def deck(corner, converter_devices):
+def run(corner, name, text):
+    """Run one deck in the corner's folder and return its log."""
+    folder = RUNS / corner[0]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SweepError(f"ngspice did not run at {corner[0]}: {error}") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    trouble = TROUBLE.findall(log)
+    if done.returncode != 0 or trouble:
+        raise SweepError(f"ngspice failed at {corner[0]} (exit {done.returncode}, {trouble[:2]}), log in {folder}/{name}.log")
+    return log
+
+
+def unit_beta(corner):
+    """Square-law beta of the state unit at the corner, fitted as the tune fits it."""
+    name, section, _, temperature = corner
+    folder = RUNS / name
+    (folder / "unit.txt").unlink(missing_ok=True)
+    run(corner, "unit", "\n".join([
+        f"state unit fit at {name}",
+        f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {section}',
+        f".temp {temperature}",
+        "vd d 0 0.6",
+        "vg g 0 0",
+        f"xm d g 0 0 sky130_fd_pr__nfet_01v8_lvt {UNIT}",
+        ".control",
+        "set num_threads=1",
+        "dc vg 0 1.4 0.002",
+        "wrdata unit.txt -i(vd)",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    path = folder / "unit.txt"
+    if not path.is_file():
+        raise SweepError(f"ngspice wrote no unit fit at {name}")
+    data = numpy.loadtxt(path, ndmin=2)
+    try:
+        beta, _ = fit_square_law(data[:, 0], data[:, 1])
+    except FitError as error:
+        raise SweepError(f"square-law fit of the state unit at {name}: {error}") from None
+    return beta
+
+
+def controls(beta_u):
+    """Control currents of the corner: IG0 and IT0 as the tune sets them from the unit's beta, the rest typical."""
+    ig0, it0 = tune.converter_bias(G0, beta_u)
+    return {**CONTROLS, "ig0": ig0, "it0": it0}
+
+
+def deck(corner, converter_devices, currents):
     name, section, supply, temperature = corner
     lines = [
         f"converter DC sweep at {name}",
@@ -146,7 +208,7 @@ def deck(corner, converter_devices):
         "",
         "* SUPPLY AND CONTROL CURRENTS",
         f"vdd vdd 0 {supply}",
-        *[f"i{pin} vdd {pin} {current:g}" for pin, current in CONTROLS.items()],
+        *[f"i{pin} vdd {pin} {current:.6g}" for pin, current in currents.items()],
         "",
         "* BIAS",
         "xbias i0 i05 i06 ig0 it0 pi0 ibq yq ibin ibin2 itk ibj ibp ibk vl vdd 0 bias_mirror",
@@ -190,25 +252,14 @@ def deck(corner, converter_devices):
     return "\n".join(lines) + "\n", columns
 
 
-def simulate(corner, converter_devices):
+def simulate(corner, converter_devices, currents):
     name = corner[0]
     folder = RUNS / name
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("sweep.txt", "converter_sweep.log"):
         (folder / stale).unlink(missing_ok=True)
-    text, columns = deck(corner, converter_devices)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "converter_sweep.sp").write_text(text)
-
-    try:
-        run = subprocess.run(["ngspice", "-b", "converter_sweep.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SweepError(f"ngspice did not run at {name}: {error}") from None
-    log = run.stdout + run.stderr
-    (folder / "converter_sweep.log").write_text(log)
-    trouble = TROUBLE.findall(log)
-    if run.returncode != 0 or trouble:
-        raise SweepError(f"ngspice failed at {name} (exit {run.returncode}, {trouble[:2]}), log in {folder}/converter_sweep.log")
+    text, columns = deck(corner, converter_devices, currents)
+    run(corner, "converter_sweep", text)
 
     # one scale column, then the vectors in the order asked for
     path = folder / "sweep.txt"
@@ -276,6 +327,9 @@ def text_of(value):
 
 # REPORT
 ROWS = [  # figure, what it is, window
+    ("beta_u_ua", "State unit beta fitted at the corner (uA/V²)", ""),
+    ("ig0_ua", "IG0 applied, G0² / beta (uA)", ""),
+    ("it0_ua", "IT0 applied (uA)", ""),
     ("vov_ma_min_v", f"XMA overdrive, lowest over +/-{RANGE * 1e3:.0f} mV (V)", f"at least {WINDOW[0]}"),
     ("vov_ma_max_v", f"XMA overdrive, highest over +/-{RANGE * 1e3:.0f} mV (V)", f"at most {WINDOW[1]}"),
     ("vov_mb_min_v", f"XMB overdrive, lowest over +/-{RANGE * 1e3:.0f} mV (V)", f"at least {WINDOW[0]}"),
@@ -338,8 +392,9 @@ def report(sections):
         "## Method",
         "",
         "We simulate bias_mirror, vl_regulator, converter and the two input square_root cells from their xschem netlists, with the"
-        " typical control currents (I0 = 0.8 uA, I05 = 0.8 uA, I06 = 0.4 uA, IG0 = 1.58 uA, IT0 = 2.14 uA) fed from"
-        f" the supply. The unused bias_mirror outputs are held at {PARK} V and each square_root output at {SUM} V, so"
+        f" control currents fed from the supply. IG0 and IT0 are set as the tune sets them at the corner, from the square-law beta"
+        f" of the state unit fitted there and G0 = {G0 * 1e6:g} uS. I0, I05 and I06 stay at 0.8, 0.8 and 0.4 uA, since they"
+        f" feed only the outputs of bias_mirror that are not used here. The unused bias_mirror outputs are held at {PARK} V and each square_root output at {SUM} V, so"
         f" KP and KM are read as source currents. VIN and VREF are each driven through {SOURCE_RESISTANCE / 1e3:g} kOhm,"
         f" with VREF at {VREF} V, and VIN is swept over VREF ± {SPAN * 1e3:.0f} mV in {STEP * 1e3:g} mV steps.",
         "",
@@ -377,7 +432,10 @@ def main():
         print(f"corner {name} ({section}, {supply} V, {temperature} C)", flush=True)
         try:
             converter_devices = devices(NETLISTS / "converter.spice")
-            results, misses = figures(simulate(corner, converter_devices), converter_devices)
+            beta_u = unit_beta(corner)
+            currents = controls(beta_u)
+            results, misses = figures(simulate(corner, converter_devices, currents), converter_devices)
+            results.update(beta_u_ua=beta_u * 1e6, ig0_ua=currents["ig0"] * 1e6, it0_ua=currents["it0"] * 1e6)
         except (SweepError, MeasureError, KeyError) as error:
             print(f"{name} failed: {error}", flush=True)
             failed = True

@@ -190,14 +190,15 @@ class Probe:
             raise BenchError(str(error)) from None
 
 
-def print_headroom(probe, suffix=""):
+def print_headroom(probe, suffix="", figure=True):
     name, margin, held, excluded = probe.headroom()
     found = probe.found
     print(f"  headroom{suffix} is least in {operating_point.short_name(name)}: vds {found[(name, 'vds')]:.4f} V against vdsat {found[(name, 'vdsat')]:.4f} V,"
-          f" of {len(held)} devices held to saturation")
+          f" {margin * 1e3:.1f} mV, of {len(held)} devices held to saturation")
     for reason, names in sorted(excluded.items()):
         print(f"  headroom{suffix} leaves out {len(names)} as {reason}: " + " ".join(operating_point.short_name(item) for item in names))
-    print(f"headroom{suffix}_mv = {margin * 1e3:.4g}")
+    if figure:
+        print(f"headroom{suffix}_mv = {margin * 1e3:.4g}")
 
 
 def measure_ac(f, responses):
@@ -207,7 +208,7 @@ def measure_ac(f, responses):
         raise BenchError(f"no biquad in the AC response: {error}") from None
 
 
-def tuned(sim, targets):
+def tuned(sim, targets, probed=False):
     beta_u, vt = fit_beta(sim, UNIT)
     beta_c, _ = fit_beta(sim, CONVERTER)
     codes = capacitances(sim)
@@ -217,8 +218,15 @@ def tuned(sim, targets):
     # solves the DC equations. The startup bench shows that a supply ramp reaches the right one.
     guess = VL_GUESS + vt + math.sqrt(2 * (first.it0 / 4) / beta_u)
     sim.nodeset = f".nodeset v(xdut.c1)={guess:.4f} v(xdut.c2)={guess:.4f} v(xdut.vl)={VL_GUESS}"
-    f, responses = ac_run(sim, first, "tune_ac")
-    measured = measure_ac(f, responses)["f0_hz"]
+    probe = Probe(sim, first, "tune_ac") if probed else None
+    f, responses = ac_run(sim, first, "tune_ac", probe)
+    try:
+        measured = measure_ac(f, responses)["f0_hz"]
+    except BenchError:
+        # Where the tune finds no biquad, the log still shows the headroom at the point it tried.
+        if probe:
+            print_headroom(probe, "_uncorrected", figure=False)
+        raise
     return first, tune.correct(first, measured), beta_u, beta_c, codes
 
 
@@ -241,13 +249,21 @@ def bench_tune(sim):
 
 def bench_f0range(sim):
     _, point, *_ = tuned(sim, targets())
+    failures = []
     for label, current in (("min", tune.I0_MIN), ("max", tune.I0_MAX)):
         end = tune.with_i0(point, current)
         probe = Probe(sim, end, f"ac_{label}")
         f, responses = ac_run(sim, end, f"ac_{label}", probe)
         print_headroom(probe, f"_{label}")
-        print(f"f0_{label}_khz = {measure_ac(f, responses)['f0_hz'] / 1e3:.4g}")
+
+        # Both ends are simulated before a failure is raised, so that the log has the headroom of each.
+        try:
+            print(f"f0_{label}_khz = {measure_ac(f, responses)['f0_hz'] / 1e3:.4g}")
+        except BenchError as error:
+            failures.append(f"at I0 {label}: {error}")
     print(f"code = {point.code}")
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 def print_supply(probe):
@@ -263,7 +279,7 @@ def print_supply(probe):
 
 
 def bench_ac(sim):
-    _, point, *_ = tuned(sim, targets())
+    _, point, *_ = tuned(sim, targets(), probed=True)
     probe = Probe(sim, point, "ac")
     f, responses = ac_run(sim, point, probe=probe)
 

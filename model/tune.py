@@ -65,6 +65,11 @@ def bias_for(f0, c, beta_u):
     return (2 * math.pi * f0 * c) ** 2 / (4 * beta_u)
 
 
+def converter_bias(g0, beta_u):
+    """IG0 and IT0 for the transconductance g0 and the state unit's beta, in amperes."""
+    return g0**2 / beta_u, 4 * (beta_u / 2) * VX**2
+
+
 def margins(c, beta_u):
     return F_BOTTOM / frequency(I0_MIN, c, beta_u), frequency(I0_MAX, c, beta_u) / F_TOP
 
@@ -118,7 +123,7 @@ def tune(f0, q, g0, beta_u, beta_c, capacitances):
         )
 
     k = 2 - 1 / q
-    ig0 = g0**2 / beta_u
+    ig0, it0 = converter_bias(g0, beta_u)
     return TunePoint(
         f0=f0,
         code=code,
@@ -129,7 +134,7 @@ def tune(f0, q, g0, beta_u, beta_c, capacitances):
         i05=2 * k**2 * I06,
         i06=I06,
         ig0=ig0,
-        it0=4 * (beta_u / 2) * VX**2,
+        it0=it0,
         vov0=math.sqrt(ig0 / beta_c),
         margins=(bottom, top),
         beta_u=beta_u,

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from converter_sweep import (  # noqa: E402
     MeasureError,
     SweepError,
+    controls,
     devices,
     figures,
     line_deviation_pct,
@@ -162,3 +163,12 @@ def test_netlist_without_the_pair_raises(tmp_path):
     netlist.write_text(".subckt converter VIN VREF NG UP UM VL VDD VSS\nXMA DP VIN S S sky130_fd_pr__nfet_01v8_lvt L=7 W=1\n.ends\n")
     with pytest.raises(SweepError):
         devices(netlist)
+
+
+# CONTROL CURRENTS
+@pytest.mark.parametrize("beta_u, ig0, it0", [(25e-6, 1.0e-6, 3.38e-6), (12.5e-6, 2.0e-6, 1.69e-6)])
+def test_controls_follow_the_corner_beta(beta_u, ig0, it0):
+    currents = controls(beta_u)
+    assert currents["ig0"] == pytest.approx(ig0, rel=1e-9)
+    assert currents["it0"] == pytest.approx(it0, rel=1e-9)
+    assert (currents["i0"], currents["i05"], currents["i06"]) == (0.8e-6, 0.8e-6, 0.4e-6)

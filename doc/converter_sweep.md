@@ -6,7 +6,7 @@ The converter turns the input voltage into the differential current pair UP and 
 
 ## Method
 
-We simulate bias_mirror, vl_regulator, converter and the two input square_root cells from their xschem netlists, with the typical control currents (I0 = 0.8 uA, I05 = 0.8 uA, I06 = 0.4 uA, IG0 = 1.58 uA, IT0 = 2.14 uA) fed from the supply. The unused bias_mirror outputs are held at 0.7 V and each square_root output at 0.65 V, so KP and KM are read as source currents. VIN and VREF are each driven through 1 kOhm, with VREF at 1.0 V, and VIN is swept over VREF ± 200 mV in 2 mV steps.
+We simulate bias_mirror, vl_regulator, converter and the two input square_root cells from their xschem netlists, with the control currents fed from the supply. IG0 and IT0 are set as the tune sets them at the corner, from the square-law beta of the state unit fitted there and G0 = 5 uS. I0, I05 and I06 stay at 0.8, 0.8 and 0.4 uA, since they feed only the outputs of bias_mirror that are not used here. The unused bias_mirror outputs are held at 0.7 V and each square_root output at 0.65 V, so KP and KM are read as source currents. VIN and VREF are each driven through 1 kOhm, with VREF at 1.0 V, and VIN is swept over VREF ± 200 mV in 2 mV steps.
 
 - The overdrive of XMA and XMB is VGS − VTH as reported by the device model.
 - The headroom is VDS − VDSAT as reported by the model, taken over every MOS device of the converter.
@@ -19,71 +19,84 @@ The pair overdrive must stay within 0.12 to 0.33 V over ± 150 mV at every corne
 
 | Figure | Value | Window | Result |
 |---|---|---|---|
-| XMA overdrive, lowest over +/-150 mV (V) (`vov_ma_min_v`) | 0.09222 | at least 0.12 | FAIL |
-| XMA overdrive, highest over +/-150 mV (V) (`vov_ma_max_v`) | 0.2452 | at most 0.33 | pass |
-| XMB overdrive, lowest over +/-150 mV (V) (`vov_mb_min_v`) | 0.09544 | at least 0.12 | FAIL |
-| XMB overdrive, highest over +/-150 mV (V) (`vov_mb_max_v`) | 0.242 | at most 0.33 | pass |
-| XMA overdrive, lowest over +/-200 mV (V) (`vov_ma_min_v_200`) | 0.05387 |  |  |
-| XMA overdrive, highest over +/-200 mV (V) (`vov_ma_max_v_200`) | 0.2594 |  |  |
-| XMB overdrive, lowest over +/-200 mV (V) (`vov_mb_min_v_200`) | 0.05965 |  |  |
-| XMB overdrive, highest over +/-200 mV (V) (`vov_mb_max_v_200`) | 0.2536 |  |  |
-| Smallest VDS − VDSAT over +/-150 mV (V) (`headroom_min_v`) | 0.08875 |  |  |
+| State unit beta fitted at the corner (uA/V²) (`beta_u_ua`) | 21.18 |  |  |
+| IG0 applied, G0² / beta (uA) (`ig0_ua`) | 1.18 |  |  |
+| IT0 applied (uA) (`it0_ua`) | 2.863 |  |  |
+| XMA overdrive, lowest over +/-150 mV (V) (`vov_ma_min_v`) | 0.06183 | at least 0.12 | FAIL |
+| XMA overdrive, highest over +/-150 mV (V) (`vov_ma_max_v`) | 0.2144 | at most 0.33 | pass |
+| XMB overdrive, lowest over +/-150 mV (V) (`vov_mb_min_v`) | 0.06459 | at least 0.12 | FAIL |
+| XMB overdrive, highest over +/-150 mV (V) (`vov_mb_max_v`) | 0.2117 | at most 0.33 | pass |
+| XMA overdrive, lowest over +/-200 mV (V) (`vov_ma_min_v_200`) | 0.0211 |  |  |
+| XMA overdrive, highest over +/-200 mV (V) (`vov_ma_max_v_200`) | 0.2255 |  |  |
+| XMB overdrive, lowest over +/-200 mV (V) (`vov_mb_min_v_200`) | 0.02567 |  |  |
+| XMB overdrive, highest over +/-200 mV (V) (`vov_mb_max_v_200`) | 0.2209 |  |  |
+| Smallest VDS − VDSAT over +/-150 mV (V) (`headroom_min_v`) | 0.1139 |  |  |
 | Device with the smallest VDS − VDSAT (`headroom_min_device`) | XMA |  |  |
-| Ik deviation from its line over +/-150 mV (%) (`ik_linearity_pct`) | 0.1016 |  |  |
-| Ik deviation from its line over +/-75 mV (%) (`ik_linearity_pct_75`) | 0.04055 |  |  |
-| Slope of Ik at vin = vref (uS) (`g0_internal_us`) | 1.345 |  |  |
-| g0 at the pins, 4 times the slope (uS) (`g0_pin_us`) | 5.379 |  |  |
-| VL at vin = vref (V) (`vl_v`) | 0.4024 |  |  |
+| Ik deviation from its line over +/-150 mV (%) (`ik_linearity_pct`) | 0.06144 |  |  |
+| Ik deviation from its line over +/-75 mV (%) (`ik_linearity_pct_75`) | 0.0417 |  |  |
+| Slope of Ik at vin = vref (uS) (`g0_internal_us`) | 1.118 |  |  |
+| g0 at the pins, 4 times the slope (uS) (`g0_pin_us`) | 4.473 |  |  |
+| VL at vin = vref (V) (`vl_v`) | 0.4023 |  |  |
 | Pair overdrive inside its window (`window_ok`) | 0 | 1 | FAIL |
 
 The pair leaves its window at ss_cold:
 
-- vov_ma_min_v = 0.092 V is below 0.12 V
-- vov_mb_min_v = 0.095 V is below 0.12 V
+- vov_ma_min_v = 0.062 V is below 0.12 V
+- vov_mb_min_v = 0.065 V is below 0.12 V
 
 ## ff_cold (ff, 1.98 V, -40 C)
 
 | Figure | Value | Window | Result |
 |---|---|---|---|
-| XMA overdrive, lowest over +/-150 mV (V) (`vov_ma_min_v`) | 0.07707 | at least 0.12 | FAIL |
-| XMA overdrive, highest over +/-150 mV (V) (`vov_ma_max_v`) | 0.2292 | at most 0.33 | pass |
-| XMB overdrive, lowest over +/-150 mV (V) (`vov_mb_min_v`) | 0.07937 | at least 0.12 | FAIL |
-| XMB overdrive, highest over +/-150 mV (V) (`vov_mb_max_v`) | 0.2269 | at most 0.33 | pass |
-| XMA overdrive, lowest over +/-200 mV (V) (`vov_ma_min_v_200`) | 0.03777 |  |  |
-| XMA overdrive, highest over +/-200 mV (V) (`vov_ma_max_v_200`) | 0.2407 |  |  |
-| XMB overdrive, lowest over +/-200 mV (V) (`vov_mb_min_v_200`) | 0.04097 |  |  |
-| XMB overdrive, highest over +/-200 mV (V) (`vov_mb_max_v_200`) | 0.2375 |  |  |
-| Smallest VDS − VDSAT over +/-150 mV (V) (`headroom_min_v`) | 0.2013 |  |  |
+| State unit beta fitted at the corner (uA/V²) (`beta_u_ua`) | 25.2 |  |  |
+| IG0 applied, G0² / beta (uA) (`ig0_ua`) | 0.992 |  |  |
+| IT0 applied (uA) (`it0_ua`) | 3.407 |  |  |
+| XMA overdrive, lowest over +/-150 mV (V) (`vov_ma_min_v`) | 0.03158 | at least 0.12 | FAIL |
+| XMA overdrive, highest over +/-150 mV (V) (`vov_ma_max_v`) | 0.1836 | at most 0.33 | pass |
+| XMB overdrive, lowest over +/-150 mV (V) (`vov_mb_min_v`) | 0.03372 | at least 0.12 | FAIL |
+| XMB overdrive, highest over +/-150 mV (V) (`vov_mb_max_v`) | 0.1814 | at most 0.33 | pass |
+| XMA overdrive, lowest over +/-200 mV (V) (`vov_ma_min_v_200`) | -0.01148 |  |  |
+| XMA overdrive, highest over +/-200 mV (V) (`vov_ma_max_v_200`) | 0.1913 |  |  |
+| XMB overdrive, lowest over +/-200 mV (V) (`vov_mb_min_v_200`) | -0.008502 |  |  |
+| XMB overdrive, highest over +/-200 mV (V) (`vov_mb_max_v_200`) | 0.1884 |  |  |
+| Smallest VDS − VDSAT over +/-150 mV (V) (`headroom_min_v`) | 0.2631 |  |  |
 | Device with the smallest VDS − VDSAT (`headroom_min_device`) | XT1 |  |  |
-| Ik deviation from its line over +/-150 mV (%) (`ik_linearity_pct`) | 0.008465 |  |  |
-| Ik deviation from its line over +/-75 mV (%) (`ik_linearity_pct_75`) | 0.01047 |  |  |
-| Slope of Ik at vin = vref (uS) (`g0_internal_us`) | 1.582 |  |  |
-| g0 at the pins, 4 times the slope (uS) (`g0_pin_us`) | 6.327 |  |  |
-| VL at vin = vref (V) (`vl_v`) | 0.4001 |  |  |
+| Ik deviation from its line over +/-150 mV (%) (`ik_linearity_pct`) | 0.1458 |  |  |
+| Ik deviation from its line over +/-75 mV (%) (`ik_linearity_pct_75`) | 0.01432 |  |  |
+| Slope of Ik at vin = vref (uS) (`g0_internal_us`) | 1.183 |  |  |
+| g0 at the pins, 4 times the slope (uS) (`g0_pin_us`) | 4.73 |  |  |
+| VL at vin = vref (V) (`vl_v`) | 0.3999 |  |  |
 | Pair overdrive inside its window (`window_ok`) | 0 | 1 | FAIL |
 
 The pair leaves its window at ff_cold:
 
-- vov_ma_min_v = 0.077 V is below 0.12 V
-- vov_mb_min_v = 0.079 V is below 0.12 V
+- vov_ma_min_v = 0.032 V is below 0.12 V
+- vov_mb_min_v = 0.034 V is below 0.12 V
 
 ## ff_hot (ff, 1.98 V, 85 C)
 
 | Figure | Value | Window | Result |
 |---|---|---|---|
-| XMA overdrive, lowest over +/-150 mV (V) (`vov_ma_min_v`) | 0.1575 | at least 0.12 | pass |
-| XMA overdrive, highest over +/-150 mV (V) (`vov_ma_max_v`) | 0.3097 | at most 0.33 | pass |
-| XMB overdrive, lowest over +/-150 mV (V) (`vov_mb_min_v`) | 0.1599 | at least 0.12 | pass |
-| XMB overdrive, highest over +/-150 mV (V) (`vov_mb_max_v`) | 0.3074 | at most 0.33 | pass |
-| XMA overdrive, lowest over +/-200 mV (V) (`vov_ma_min_v_200`) | 0.1226 |  |  |
-| XMA overdrive, highest over +/-200 mV (V) (`vov_ma_max_v_200`) | 0.3257 |  |  |
-| XMB overdrive, lowest over +/-200 mV (V) (`vov_mb_min_v_200`) | 0.1259 |  |  |
-| XMB overdrive, highest over +/-200 mV (V) (`vov_mb_max_v_200`) | 0.3224 |  |  |
-| Smallest VDS − VDSAT over +/-150 mV (V) (`headroom_min_v`) | 0.1883 |  |  |
+| State unit beta fitted at the corner (uA/V²) (`beta_u_ua`) | 13.59 |  |  |
+| IG0 applied, G0² / beta (uA) (`ig0_ua`) | 1.839 |  |  |
+| IT0 applied (uA) (`it0_ua`) | 1.838 |  |  |
+| XMA overdrive, lowest over +/-150 mV (V) (`vov_ma_min_v`) | 0.1785 | at least 0.12 | pass |
+| XMA overdrive, highest over +/-150 mV (V) (`vov_ma_max_v`) | 0.3309 | at most 0.33 | FAIL |
+| XMB overdrive, lowest over +/-150 mV (V) (`vov_mb_min_v`) | 0.181 | at least 0.12 | pass |
+| XMB overdrive, highest over +/-150 mV (V) (`vov_mb_max_v`) | 0.3283 | at most 0.33 | pass |
+| XMA overdrive, lowest over +/-200 mV (V) (`vov_ma_min_v_200`) | 0.1445 |  |  |
+| XMA overdrive, highest over +/-200 mV (V) (`vov_ma_max_v_200`) | 0.3478 |  |  |
+| XMB overdrive, lowest over +/-200 mV (V) (`vov_mb_min_v_200`) | 0.1481 |  |  |
+| XMB overdrive, highest over +/-200 mV (V) (`vov_mb_max_v_200`) | 0.3443 |  |  |
+| Smallest VDS − VDSAT over +/-150 mV (V) (`headroom_min_v`) | 0.1589 |  |  |
 | Device with the smallest VDS − VDSAT (`headroom_min_device`) | XT1 |  |  |
-| Ik deviation from its line over +/-150 mV (%) (`ik_linearity_pct`) | 0.02324 |  |  |
-| Ik deviation from its line over +/-75 mV (%) (`ik_linearity_pct_75`) | 0.01381 |  |  |
-| Slope of Ik at vin = vref (uS) (`g0_internal_us`) | 1.193 |  |  |
-| g0 at the pins, 4 times the slope (uS) (`g0_pin_us`) | 4.772 |  |  |
-| VL at vin = vref (V) (`vl_v`) | 0.3958 |  |  |
-| Pair overdrive inside its window (`window_ok`) | 1 | 1 | pass |
+| Ik deviation from its line over +/-150 mV (%) (`ik_linearity_pct`) | 0.04368 |  |  |
+| Ik deviation from its line over +/-75 mV (%) (`ik_linearity_pct_75`) | 0.01757 |  |  |
+| Slope of Ik at vin = vref (uS) (`g0_internal_us`) | 1.32 |  |  |
+| g0 at the pins, 4 times the slope (uS) (`g0_pin_us`) | 5.28 |  |  |
+| VL at vin = vref (V) (`vl_v`) | 0.396 |  |  |
+| Pair overdrive inside its window (`window_ok`) | 0 | 1 | FAIL |
+
+The pair leaves its window at ff_hot:
+
+- vov_ma_max_v = 0.331 V is above 0.33 V
