@@ -79,6 +79,11 @@ layout: netlist
 	timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) layout/state_core.tcl </dev/null
 	@test -s build/layout/state_core.gds || { echo "Magic wrote no build/layout/state_core.gds"; exit 1; }
 
+# The datasheet's picture of the drawn core, written by the klayout module of $PYTHON_EXE.
+.PHONY: layout-png
+layout-png: layout
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot_layout.py --gds build/layout/state_core.gds --placement build/layout/placement.tcl --png doc/state_core_layout.png
+
 # TESTS AND SIGN-OFF
 test:
 	@if [ -z "$$(find tests -name 'test_*.py' -o -name '*_test.py' 2>/dev/null)" ]; then \
