@@ -62,6 +62,7 @@ foreach current 0.2e-6 2e-6
   let least = vecmin(vhold#branch)
   if least > 0
     echo Error: pole: no stable state of C from 0.8 to 1.6 V at the $end end of the I0 range because the net current into C stays above $&least A
+    quit
   end
   meas dc vcoarse when vhold#branch=0 fall=1
   let from = vcoarse - 0.04
@@ -79,6 +80,7 @@ foreach current 0.2e-6 2e-6
   echo state_{$end} = $&state
   if state < 0.25 or state > 4
     echo Error: pole: the state current is $&state of its input at the $end end of the I0 range
+    quit
   end
 end
 
