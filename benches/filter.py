@@ -169,9 +169,11 @@ class Probe:
 
     def read(self, log):
         try:
-            self.found = operating_point.values(log, operating_point.wanted(self.devices, self.supplied))
+            found = operating_point.values(log, operating_point.wanted(self.devices, self.supplied))
+            self.elements, self.found = operating_point.orient(self.elements, found)
         except operating_point.OperatingPointError as error:
             raise BenchError(f"operating point: {error}") from None
+        self.devices = [element for element in self.elements if element.kind == "m"]
 
     def headroom(self):
         held, excluded = operating_point.margins(self.devices, self.found, SELECT_NETS)

@@ -1,6 +1,6 @@
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 CARD = re.compile(r"^\s*(\d+)\s*:\s*(\S+)(.*)$")
 VALUE = re.compile(r"^(@(\S+)\[(\w+)\]|i\((\S+)\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
@@ -105,6 +105,32 @@ def values(log, keys):
     return found
 
 
+# ORIENTATION
+# Magic's extraction does not know drain from source, so an extracted device may be listed backwards. A
+# terminal on the device's own body is its source (lvt devices sit in wells tied to their sources, others on
+# a rail); otherwise the device is turned to conduct from drain to source, as ngspice's vds tells. ngspice's
+# id already follows the direction of conduction, so only vds changes sign.
+def orient(all_elements, found):
+    """The elements with every MOS device's drain and source in the direction it conducts, and the values to match."""
+    turned, values = [], dict(found)
+    for element in all_elements:
+        if element.kind != "m":
+            turned.append(element)
+            continue
+        drain, gate, source, body = element.nodes
+        if drain == source:
+            backwards = False
+        elif source == body or drain == body:
+            backwards = drain == body
+        else:
+            backwards = found[(element.name, "vds")] < 0
+        if backwards:
+            element = replace(element, nodes=(source, gate, drain, body))
+            values[(element.name, "vds")] = -found[(element.name, "vds")]
+        turned.append(element)
+    return turned, values
+
+
 # HEADROOM
 def short_name(name):
     return KIT_DEVICE.sub("", name.removeprefix("m."))
@@ -113,12 +139,21 @@ def short_name(name):
 # A device is left out of the headroom figure by its role, read from its connections. Neither its name nor its
 # operating point may decide, because an extracted core renumbers its devices and a device that has collapsed
 # into triode must still count. Capacitor switches are closed switches on a select net. A diode-connected device
-# is saturated whenever it conducts, and the blocking diodes and the start-up feed are diodes that sit off by
-# design. A start-up shunt (a device that takes the feed past a diode whose cathode drives the shunt's own gate)
-# and a dummy with its drain on its source sit at a VDS near zero by design.
+# is saturated whenever it conducts, and the blocking diodes are diodes that sit off by design. A dummy has its
+# drain on its source. A PMOS whose source is not on its body and whose gate no diode drives (a cascode's would
+# be) is a series switch of the start-up injector, off in operation, and the current sources behind it sit at
+# the rail with it. The start-up detector drives those switches with logic levels, so the devices whose drains
+# are the switches' gates, and the devices whose drains are the gates of those (unless a diode drives them), sit
+# at a rail by design.
 def roles(devices, select_nets):
     """Reason by name for each device that is not held to saturation."""
-    diodes = [device for device in devices if device.nodes[0] == device.nodes[1]]
+    diode_drains = {device.nodes[0] for device in devices if device.nodes[0] == device.nodes[1]}
+    switches = [device for device in devices
+                if device.polarity == "p" and device.nodes[2] != device.nodes[3] and device.nodes[1] not in diode_drains]
+    feeds = {switch.nodes[2] for switch in switches}
+    logic = {switch.nodes[1] for switch in switches}
+    drivers = [device for device in devices if device.nodes[0] in logic and device.nodes[0] != device.nodes[1]]
+    logic |= {driver.nodes[1] for driver in drivers if driver.nodes[1] not in diode_drains}
     found = {}
     for device in devices:
         drain, gate, source, _ = device.nodes
@@ -128,8 +163,12 @@ def roles(devices, select_nets):
             found[device.name] = "shorted dummy"
         elif drain == gate:
             found[device.name] = "diode"
-        elif any(diode.polarity == device.polarity and diode.nodes[0] == drain and diode.nodes[2] == gate for diode in diodes):
-            found[device.name] = "start-up shunt"
+        elif device in switches:
+            found[device.name] = "injector switch"
+        elif drain in feeds:
+            found[device.name] = "injector source"
+        elif drain in logic:
+            found[device.name] = "start-up detector"
     return found
 
 
