@@ -16,7 +16,7 @@ SOURCES := $(wildcard xschem/src/*.spice)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: netlist schematics check-schematics sim tune mc converter-sweep model layout test check clean
+.PHONY: netlist schematics check-schematics sim tune mc converter-sweep crossings model layout test check clean
 
 # SCHEMATICS AND NETLISTS
 netlist: check-schematics $(NETLISTS)
@@ -63,6 +63,10 @@ mc: netlist
 # The converter's large-signal check at ss_cold, ff_cold and ff_hot, recorded in doc/converter_sweep.md.
 converter-sweep: netlist
 	$(PYTHON) benches/converter_sweep.py --write
+
+# Each block's shortest bench at the range crossings that the signoff corners leave out, recorded in doc/crossings.md.
+crossings: netlist
+	$(PYTHON) benches/crossings.py
 
 model:
 	@echo "make $@ is not built yet"

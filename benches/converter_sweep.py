@@ -136,13 +136,17 @@ def probe(instance, model, parameter):
     return f"@m.xconv.{instance.lower()}.m{model}[{parameter}]"
 
 
-def deck(corner, converter_devices):
+def deck(corner, converter_devices, models=None):
     name, section, supply, temperature = corner
+    if models is None:
+        models = [
+            f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {section}',
+            f".temp {temperature}",
+            *[f'.include "{NETLISTS / cell}.spice"' for cell in CELLS],
+        ]
     lines = [
         f"converter DC sweep at {name}",
-        f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {section}',
-        f".temp {temperature}",
-        *[f'.include "{NETLISTS / cell}.spice"' for cell in CELLS],
+        *models,
         "",
         "* SUPPLY AND CONTROL CURRENTS",
         f"vdd vdd 0 {supply}",
@@ -190,13 +194,13 @@ def deck(corner, converter_devices):
     return "\n".join(lines) + "\n", columns
 
 
-def simulate(corner, converter_devices):
+def simulate(corner, converter_devices, folder=None, models=None):
     name = corner[0]
-    folder = RUNS / name
+    folder = folder or RUNS / name
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("sweep.txt", "converter_sweep.log"):
         (folder / stale).unlink(missing_ok=True)
-    text, columns = deck(corner, converter_devices)
+    text, columns = deck(corner, converter_devices, models)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / "converter_sweep.sp").write_text(text)
 
@@ -360,10 +364,32 @@ def report(sections):
     ])
 
 
+def signoff_corner():
+    """One corner as a signoff command bench, with the corner's own models, supply and temperature."""
+    try:
+        corner = (os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+        models = [f'.include "{os.environ[key]}"' for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        sys.exit(f"converter_sweep.py: {missing} is not set: run --signoff through signoff")
+    try:
+        converter_devices = devices(NETLISTS / "converter.spice")
+        results, misses = figures(simulate(corner, converter_devices, folder, models), converter_devices)
+    except (SweepError, MeasureError, KeyError) as error:
+        sys.exit(f"converter_sweep.py: {error}")
+    for figure, value in results.items():
+        print(f"  smallest headroom in {value}" if isinstance(value, str) else f"{figure} = {value:.4g}")
+    for miss in misses:
+        print(f"  window miss: {miss}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="DC sweep of the converter and input square_root cells at three corners.")
     parser.add_argument("--write", action="store_true", help=f"(re)write {REPORT.relative_to(ROOT)}")
+    parser.add_argument("--signoff", action="store_true", help="run one corner as a signoff command bench")
     arguments = parser.parse_args()
+    if arguments.signoff:
+        return signoff_corner()
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not Path(pdk, "sky130A/libs.tech/combined/sky130.lib.spice").is_file():
         sys.exit("converter_sweep.py: PDK_ROOT must point at a PDK root that holds sky130A")

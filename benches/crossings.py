@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = Path("benches/crossings.toml")
+LIMITS = Path("signoff/obetra.toml")
+REPORT = Path("doc/crossings.md")
+RUNS = Path("build/crossings")
+JOBS = 2  # signoff runs at once, one ngspice each
+SPARE_MINUTES = 10  # on top of the bench's own bound, for the tune and signoff itself
+DECK_MINUTES = 10
+
+
+# CONFIGURATION
+def load(path):
+    data = tomllib.loads((ROOT / path).read_text())
+    included = data.pop("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        for key, value in load(name).items():
+            if isinstance(value, list):
+                data[key] = value + data.get(key, [])
+            else:
+                data.setdefault(key, value)
+    return data
+
+
+def limits():
+    """The row name and limit of every figure that signoff/obetra.toml judges, for reading beside the figures."""
+    found = {}
+    for row in load(LIMITS).get("spec", []):
+        if row.get("stretch"):
+            continue
+        bounds = [f"at least {row['min']:g}"] * ("min" in row) + [f"at most {row['max']:g}"] * ("max" in row)
+        if "corners" in row:
+            bounds.append("at " + ", ".join(row["corners"]) + " only")
+        found.setdefault(row["figure"], []).append(f"{row['name']}: {', '.join(bounds)}")
+    return {figure: "; ".join(rows) for figure, rows in found.items()}
+
+
+def corner_text(corner):
+    passives = f"res {corner['res']}, cap {corner['cap']}" if "res" in corner else "typical passives"
+    return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, {passives}"
+
+
+# RUNS
+def run(bench, corner):
+    """Figures, detail lines and the failure (or None) of one bench at one corner."""
+    name = bench["name"]
+    deck = bench.get("deck")
+    if deck and not (ROOT / deck).is_file():
+        return {}, [], f"not run: {deck} does not exist yet"
+
+    out = RUNS / f"{name}.{corner}"
+    command = ["signoff", "sim", str(CONFIG), name, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
+    limit = 60 * (bench.get("minutes", DECK_MINUTES) + SPARE_MINUTES)
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=limit)
+    except subprocess.TimeoutExpired:
+        return {}, [], f"no result within {limit // 60} minutes"
+    except OSError as error:
+        return {}, [], f"signoff did not start: {error}"
+    output = done.stdout + done.stderr
+    (ROOT / RUNS).mkdir(parents=True, exist_ok=True)
+    (ROOT / RUNS / f"{name}.{corner}.log").write_text(output)
+
+    figures = figures_of(output, name, corner)
+    log = ROOT / out / "spec" / name / corner / "command.log"
+    details = [line.strip() for line in log.read_text(errors="replace").splitlines() if line.startswith("  ")] if log.is_file() else []
+
+    if done.returncode == 0 and figures:
+        return figures, details, None
+    return figures, details, reason(output, log)
+
+
+def figures_of(output, name, corner):
+    """The figures of signoff's summary line for one bench at one corner ("ac tt: q=0.94, g0_us=5.84")."""
+    figures = {}
+    for line in output.splitlines():
+        label, colon, summary = line.strip().partition(": ")
+        if colon and label == f"{name} {corner}":
+            for part in summary.split(", "):
+                figure, equals, value = part.partition("=")
+                if equals and re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?", value):
+                    figures[figure] = value
+    return figures
+
+
+def reason(output, log):
+    """The last lines that say why a run gave no figures."""
+    lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
+    lines += output.splitlines()
+    said = [line.strip() for line in lines if re.search(r"(?i)error|fail|failed|no value|not |time|exit|traceback", line)]
+    text = said[-1] if said else (lines[-1].strip() if lines else "no output")
+    return "failed: " + text.replace("|", "/")
+
+
+# REPORT
+def figure_table(name, corners, results, known):
+    order = []
+    for corner in corners:
+        for figure in results[name, corner][0]:
+            if figure not in order:
+                order.append(figure)
+    header = "| Figure | " + " | ".join(corners) + " | Row in the signoff configuration |"
+    lines = [header, "|---" * (len(corners) + 2) + "|"]
+    for figure in order:
+        values = [results[name, corner][0].get(figure, "") for corner in corners]
+        lines.append(f"| {figure} | " + " | ".join(values) + f" | {known.get(f'{name}.{figure}', '')} |")
+    failures = [results[name, corner][2] or "" for corner in corners]
+    if any(failures):
+        lines.append("| run | " + " | ".join(failures) + " | |")
+    return lines
+
+
+def report(config, results, known):
+    corners = [corner["name"] for corner in config["corner"]]
+    benches = [bench["name"] for bench in config["bench"]]
+    lines = [
+        f"Generated by benches/crossings.py from {CONFIG} (make crossings). Do not edit: rerun the target.",
+        "",
+        "# Corner crossings",
+        "",
+        "Each block's shortest bench is run once at the crossings of the specification's process, supply,"
+        " temperature and passive ranges that the signoff corners leave out. The figures are on the schematics,"
+        " with the tune of each bench done at the crossing itself. Nothing here gates a sign-off; the rows are judged"
+        " at the signoff corners only.",
+        "",
+        "| Crossing | Process, supply, temperature, passives |",
+        "|---|---|",
+        *[f"| {corner['name']} | {corner_text(corner)} |" for corner in config["corner"]],
+        "",
+        "A failed run is given with the last line that says why. Where a bench names its limit, the row and"
+        " limit are taken from the signoff configuration for reading beside the figure.",
+        "",
+    ]
+    for name in benches:
+        lines += [f"## {name}", "", *figure_table(name, corners, results, known), ""]
+        detailed = [(corner, results[name, corner][1]) for corner in corners if results[name, corner][1]]
+        for corner, details in detailed:
+            lines += [f"{name} at {corner}:", "", *[f"- {detail}" for detail in details], ""]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=f"Run each bench of {CONFIG} at each of its corners and write {REPORT}.")
+    parser.parse_args()
+    config = load(CONFIG)
+    if not config.get("corner") or not config.get("bench"):
+        sys.exit(f"crossings.py: {CONFIG} has no corners or no benches")
+    known = limits()
+
+    jobs = [(bench, corner["name"]) for bench in config["bench"] for corner in config["corner"]]
+    jobs.sort(key=lambda job: -job[0].get("minutes", 0))
+    with ThreadPoolExecutor(JOBS) as pool:
+        done = dict(zip([(bench["name"], corner) for bench, corner in jobs], pool.map(lambda job: run(*job), jobs)))
+
+    for (name, corner), (figures, _, failure) in sorted(done.items()):
+        print(f"{name} at {corner}: " + (failure or ", ".join(f"{figure} = {value}" for figure, value in figures.items())))
+    (ROOT / REPORT).write_text(report(config, done, known))
+    print(f"wrote {REPORT}")
+    failed = sum(1 for _, _, failure in done.values() if failure)
+    if failed:
+        sys.exit(f"crossings.py: {failed} of {len(done)} runs failed or did not run; {REPORT} lists them")
+
+
+if __name__ == "__main__":
+    main()
