@@ -36,7 +36,7 @@ def limits():
     for row in load(LIMITS).get("spec", []):
         if row.get("stretch"):
             continue
-        bounds = [f"at least {row['min']:g}"] * ("min" in row) + [f"at most {row['max']:g}"] * ("max" in row)
+        bounds = [f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in row]
         if "corners" in row:
             bounds.append("at " + ", ".join(row["corners"]) + " only")
         found.setdefault(row["figure"], []).append(f"{row['name']}: {', '.join(bounds)}")
