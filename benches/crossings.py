@@ -49,33 +49,49 @@ def corner_text(corner):
 
 
 # RUNS
-def run(bench, corner):
-    """Figures, detail lines and the failure (or None) of one bench at one corner."""
-    name = bench["name"]
+def missing_deck(bench):
     deck = bench.get("deck")
-    if deck and not (ROOT / deck).is_file():
-        return {}, [], f"not run: {deck} does not exist yet"
+    return deck if deck and not (ROOT / deck).is_file() else None
 
-    out = RUNS / f"{name}.{corner}"
-    command = ["signoff", "sim", str(CONFIG), name, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
+
+def run(bench, corner):
+    """One signoff run of a bench at a corner, its output and exit status kept under build/crossings."""
+    name = bench["name"]
+    if missing_deck(bench):
+        return
+    command = ["signoff", "sim", str(CONFIG), name, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(RUNS / f"{name}.{corner}")]
     limit = 60 * (bench.get("minutes", DECK_MINUTES) + SPARE_MINUTES)
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=limit)
+        output, status = done.stdout + done.stderr, done.returncode
     except subprocess.TimeoutExpired:
-        return {}, [], f"no result within {limit // 60} minutes"
+        output, status = f"{name} {corner}: no result within {limit // 60} minutes\n", -1
     except OSError as error:
-        return {}, [], f"signoff did not start: {error}"
-    output = done.stdout + done.stderr
+        output, status = f"{name} {corner}: signoff did not start ({error})\n", -1
     (ROOT / RUNS).mkdir(parents=True, exist_ok=True)
     (ROOT / RUNS / f"{name}.{corner}.log").write_text(output)
+    (ROOT / RUNS / f"{name}.{corner}.exit").write_text(f"{status}\n")
 
+
+def result(bench, corner):
+    """Figures, detail lines and the failure (or None) of one bench at one corner, from its kept run."""
+    name = bench["name"]
+    if missing_deck(bench):
+        return {}, [], f"not run: {missing_deck(bench)} does not exist yet"
+    kept = ROOT / RUNS / f"{name}.{corner}.log"
+    status = ROOT / RUNS / f"{name}.{corner}.exit"
+    if not kept.is_file():
+        return {}, [], "failed: no record of a run"
+    output = kept.read_text(errors="replace")
     figures = figures_of(output, name, corner)
-    log = ROOT / out / "spec" / name / corner / "command.log"
+    log = ROOT / RUNS / f"{name}.{corner}" / "spec" / name / corner / "command.log"
     details = [line.strip() for line in log.read_text(errors="replace").splitlines() if line.startswith("  ")] if log.is_file() else []
 
-    if done.returncode == 0 and figures:
+    # signoff prints a run's figures only when the run succeeds; the exit status, where kept, must agree.
+    exited = status.read_text().strip() if status.is_file() else "0"
+    if exited == "0" and figures:
         return figures, details, None
-    return figures, details, reason(output, log)
+    return figures, details, "failed: " + reason(output, name, corner, log).replace("|", "/")
 
 
 def figures_of(output, name, corner):
@@ -91,13 +107,17 @@ def figures_of(output, name, corner):
     return figures
 
 
-def reason(output, log):
-    """The last lines that say why a run gave no figures."""
-    lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
-    lines += output.splitlines()
-    said = [line.strip() for line in lines if re.search(r"(?i)error|fail|failed|no value|not |time|exit|traceback", line)]
-    text = said[-1] if said else (lines[-1].strip() if lines else "no output")
-    return "failed: " + text.replace("|", "/")
+def reason(output, name, corner, log):
+    """Why a run gave no figures: signoff's own line for the run, else the last line of the bench's log."""
+    for line in output.splitlines():
+        label, colon, said = line.strip().partition(": ")
+        if colon and label == f"{name} {corner}" and not figures_of(line, name, corner):
+            return said
+    for lines in (log.read_text(errors="replace").splitlines() if log.is_file() else [], output.splitlines()):
+        lines = [line.strip() for line in lines if line.strip()]
+        if lines:
+            return lines[-1]
+    return "no output"
 
 
 # REPORT
@@ -149,16 +169,19 @@ def report(config, results, known):
 
 def main():
     parser = argparse.ArgumentParser(description=f"Run each bench of {CONFIG} at each of its corners and write {REPORT}.")
-    parser.parse_args()
+    parser.add_argument("--from-logs", action="store_true", help=f"rewrite {REPORT} from the runs kept under {RUNS}, running nothing")
+    arguments = parser.parse_args()
     config = load(CONFIG)
     if not config.get("corner") or not config.get("bench"):
         sys.exit(f"crossings.py: {CONFIG} has no corners or no benches")
     known = limits()
 
     jobs = [(bench, corner["name"]) for bench in config["bench"] for corner in config["corner"]]
-    jobs.sort(key=lambda job: -job[0].get("minutes", 0))
-    with ThreadPoolExecutor(JOBS) as pool:
-        done = dict(zip([(bench["name"], corner) for bench, corner in jobs], pool.map(lambda job: run(*job), jobs)))
+    if not arguments.from_logs:
+        jobs.sort(key=lambda job: -job[0].get("minutes", 0))
+        with ThreadPoolExecutor(JOBS) as pool:
+            list(pool.map(lambda job: run(*job), jobs))
+    done = {(bench["name"], corner): result(bench, corner) for bench, corner in jobs}
 
     for (name, corner), (figures, _, failure) in sorted(done.items()):
         print(f"{name} at {corner}: " + (failure or ", ".join(f"{figure} = {value}" for figure, value in figures.items())))
