@@ -85,7 +85,8 @@ def result(bench, corner):
     output = kept.read_text(errors="replace")
     figures = figures_of(output, name, corner)
     log = ROOT / RUNS / f"{name}.{corner}" / "spec" / name / corner / "command.log"
-    details = [line.strip() for line in log.read_text(errors="replace").splitlines() if line.startswith("  ")] if log.is_file() else []
+    lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
+    details = [line.strip() for line in lines if line.startswith("  ") and not line.rstrip().endswith(", ok")]
 
     # signoff prints a run's figures only when the run succeeds; the exit status, where kept, must agree.
     exited = status.read_text().strip() if status.is_file() else "0"
@@ -148,15 +149,15 @@ def report(config, results, known):
         "",
         "Each block's shortest bench is run once at the crossings of the specification's process, supply,"
         " temperature and passive ranges that the signoff corners leave out. The figures are on the schematics,"
-        " with the tune of each bench done at the crossing itself. Nothing here gates a sign-off; the rows are judged"
-        " at the signoff corners only.",
+        " with the tune of each bench done at the crossing itself. Nothing here gates a sign-off, because the rows are"
+        " judged at the signoff corners only.",
         "",
         "| Crossing | Process, supply, temperature, passives |",
         "|---|---|",
         *[f"| {corner['name']} | {corner_text(corner)} |" for corner in config["corner"]],
         "",
-        "A failed run is given with the last line that says why. Where a bench names its limit, the row and"
-        " limit are taken from the signoff configuration for reading beside the figure.",
+        "A failed run is given with the line that says why. Where a figure has a row in the signoff configuration,"
+        " the row and its limit are given beside it for reading. Detail lines that a bench marks ok are left out.",
         "",
     ]
     for name in benches:
