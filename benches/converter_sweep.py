@@ -144,9 +144,9 @@ def probe(instance, model, parameter):
     return f"@m.xconv.{instance.lower()}.m{model}[{parameter}]"
 
 
-def run(corner, name, text):
+def run(corner, name, text, folder=None):
     """Run one deck in the corner's folder and return its log."""
-    folder = RUNS / corner[0]
+    folder = folder or RUNS / corner[0]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / f"{name}.sp").write_text(text)
@@ -162,15 +162,17 @@ def run(corner, name, text):
     return log
 
 
-def unit_beta(corner):
+def unit_beta(corner, folder=None, models=None):
     """Square-law beta of the state unit at the corner, fitted as the tune fits it."""
     name, section, _, temperature = corner
-    folder = RUNS / name
+    folder = folder or RUNS / name
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "unit.txt").unlink(missing_ok=True)
+    if models is None:
+        models = [f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {section}', f".temp {temperature}"]
     run(corner, "unit", "\n".join([
         f"state unit fit at {name}",
-        f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {section}',
-        f".temp {temperature}",
+        *models,
         "vd d 0 0.6",
         "vg g 0 0",
         f"xm d g 0 0 sky130_fd_pr__nfet_01v8_lvt {UNIT}",
@@ -180,7 +182,7 @@ def unit_beta(corner):
         "wrdata unit.txt -i(vd)",
         ".endc",
         ".end",
-    ]) + "\n")
+    ]) + "\n", folder)
     path = folder / "unit.txt"
     if not path.is_file():
         raise SweepError(f"ngspice wrote no unit fit at {name}")
@@ -198,13 +200,17 @@ def controls(beta_u):
     return {**CONTROLS, "ig0": ig0, "it0": it0}
 
 
-def deck(corner, converter_devices, currents):
+def deck(corner, converter_devices, currents, models=None):
     name, section, supply, temperature = corner
+    if models is None:
+        models = [
+            f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {section}',
+            f".temp {temperature}",
+            *[f'.include "{NETLISTS / cell}.spice"' for cell in CELLS],
+        ]
     lines = [
         f"converter DC sweep at {name}",
-        f'.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" {section}',
-        f".temp {temperature}",
-        *[f'.include "{NETLISTS / cell}.spice"' for cell in CELLS],
+        *models,
         "",
         "* SUPPLY AND CONTROL CURRENTS",
         f"vdd vdd 0 {supply}",
@@ -252,14 +258,14 @@ def deck(corner, converter_devices, currents):
     return "\n".join(lines) + "\n", columns
 
 
-def simulate(corner, converter_devices, currents):
+def simulate(corner, converter_devices, currents, folder=None, models=None):
     name = corner[0]
-    folder = RUNS / name
+    folder = folder or RUNS / name
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("sweep.txt", "converter_sweep.log"):
         (folder / stale).unlink(missing_ok=True)
-    text, columns = deck(corner, converter_devices, currents)
-    run(corner, "converter_sweep", text)
+    text, columns = deck(corner, converter_devices, currents, models)
+    run(corner, "converter_sweep", text, folder)
 
     # one scale column, then the vectors in the order asked for
     path = folder / "sweep.txt"
@@ -415,10 +421,36 @@ def report(sections):
     ])
 
 
+def signoff_corner():
+    """One corner as a signoff command bench, with the corner's own models, supply and temperature."""
+    try:
+        corner = (os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+        header = f'.include "{os.environ["SIGNOFF_HEADER"]}"'
+        models = [header, f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        sys.exit(f"converter_sweep.py: {missing} is not set: run --signoff through signoff")
+    try:
+        converter_devices = devices(NETLISTS / "converter.spice")
+        beta_u = unit_beta(corner, folder, [header])
+        currents = controls(beta_u)
+        results, misses = figures(simulate(corner, converter_devices, currents, folder, models), converter_devices)
+    except (SweepError, MeasureError, KeyError) as error:
+        sys.exit(f"converter_sweep.py: {error}")
+    results.update(beta_u_ua=beta_u * 1e6, ig0_ua=currents["ig0"] * 1e6, it0_ua=currents["it0"] * 1e6)
+    for figure, value in results.items():
+        print(f"  smallest headroom in {value}" if isinstance(value, str) else f"{figure} = {value:.4g}")
+    for miss in misses:
+        print(f"  window miss: {miss}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="DC sweep of the converter and input square_root cells at three corners.")
     parser.add_argument("--write", action="store_true", help=f"(re)write {REPORT.relative_to(ROOT)}")
+    parser.add_argument("--signoff", action="store_true", help="run one corner as a signoff command bench")
     arguments = parser.parse_args()
+    if arguments.signoff:
+        return signoff_corner()
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not Path(pdk, "sky130A/libs.tech/combined/sky130.lib.spice").is_file():
         sys.exit("converter_sweep.py: PDK_ROOT must point at a PDK root that holds sky130A")

@@ -90,3 +90,42 @@ Three faults were met while the core was first drawn, each found by signoff's DR
 - The kit's via and deep n-well drawing procedures read the box in internal units, so under `units microns` they drew nothing and LVS found 269 nets. The script switches to internal units around those calls.
 - The 7 um MIM units of the passives row were 0.3 um apart, against 1.34 um from capm to unrelated metal3. They now get a 1.5 um gap.
 - Dummies with every terminal on one net put two via2 about 0.14 um apart on one track. Stubs of one net closer than 0.5 um now share one via2, joined by metal2.
+
+## Start-up injector in operation
+
+The start-up branch of each state fed 1.5·I0 into a shunt to VL for as long as the filter ran, 2.6 uA of supply current at tt, and with the VL regulator in place the startup bench read 201.3 uW at tt against the 200 uW limit. The injector now reaches the state node through a pfet_01v8_lvt switch that a detector opens: state-device twins on the state node pull a detector node down against a pull-up, and an inverter with its source on VL drives the switch. The squarer/divider's source-node pull-up is switched with it.
+
+- With four twins tripping at I0/8 each and no hysteresis, the startup ramp at tt ended with both states near 0.93 V and the supply current jumping between 60 and 125 uA: the injector fired at each trough of a ringing state and kept it going.
+- A hysteresis pull-up of 2·I0, switched on with the injector, with a quarter-I0 standing pull-up and ten state units as twins, trips the injector off near 1.0 V at tt and on again only near the state device's threshold. On the schematic the startup bench then settled in 138.6 us at 193.4 uW at tt (run `signoff sim signoff/obetra.toml startup --corner tt --samples 0 --schematic`).
+
+## The drawn core makes the filter oscillate
+
+With the extraction of the drawn core in place of its schematic, the startup bench at tt ended with C1 at 0.90 V against the 1.13 V working level, and a transient started from the ac bench's own operating point left it within 1 us: a growing oscillation near 5 MHz on the squarer/dividers' input nodes, the square roots' sink gates and the dividers' source nodes, settling into a limit cycle in which the dividers' inputs swing from rail to rail. The working point that the ac bench linearises is therefore not a stable one on the extracted core, so its AC figures there mean nothing.
+
+- Dropping the extraction's wiring capacitances made the same deck settle at the working point. The layout routes every net on metal3 tracks at 0.8 um pitch to a metal4 spine right of the whole cell, which leaves 100 to 175 fF on most inner nets (PU 175 fF, the gain root's N2 175 fF, its source node 139 fF).
+- On the schematic, 40 fF on the gain square_root's floating source node of each state was enough to start the oscillation, and 30 fF on each inner net of the core as well; 40 fF on any other single inner net was not. More capacitance on that root's sink gate (0.4 and 1 pF), on the squarer/divider's sink gate and input node (up to 1 pF) or on the state nodes (1 and 3 pF) did not stop it.
+- So the local loops have too little phase margin for any layout, and the loop that sets it runs through the gain root's source node. Until it is compensated and the routing shortened, the filter's benches simulate the core's schematic; `-D core_layout=build/layout/state_core.gds` runs them on the extraction.
+
+## Attempts at the corners
+
+Each was run with the ac bench on the extracted core (`signoff sim signoff/obetra.toml ac --corner C --samples 0`) in a scratch copy, before the oscillation above was found, so the tt figures are of an operating point that is not stable; they still show the direction of each change.
+
+- Squarer/divider PMOS at W = 12, L = 4 (from W = 4, L = 4). ss_cold gave a biquad for the first time (q 1.247, g0 4.69 uS, 2 outputs, smallest VDS − VDSAT +44.5 mV), but at tt the mirrors' pole fell near 700 kHz, I0 rose to 1.18 uA, the responses took 38 degrees of excess phase at 4·f0 and 2 outputs held.
+- The same at W = 6, L = 2. tt: I0 1.42 uA, q 0.84, 4 outputs; ss_cold q 1.22, 1 output. The L = 2 copies move the divider's output balance with their drain voltages.
+- Every square_root sink at W = 0.5, L = 4. The sinks themselves left saturation at tt (−167 mV).
+- The loss root alone with that weak sink. tt 5 outputs (q 0.90), but ff_hot 1 output and ss_hot none, with the weak sink in triode at their larger I0.
+
+None is kept. Together with the replica loss term above they are the three recorded attempts at the rows still missed at ss_cold, ss_hot and ff_hot.
+
+## The state core alone at the ends of the I0 range
+
+The pole bench drives one extracted core at both ends of the I0 range.
+
+- At tt and I0 = 0.2 uA the core has three DC states (C at 1.14 V stable, 1.32 V unstable, 1.44 V stable), and a free operating point landed on the unstable one at code 11. The bench holds C at the lowest stable state at DC through a 1 GH inductor; the circuit fix is a net state current that crosses zero once.
+- At ff_hot and I0 = 0.2 uA there is no working state: the loss root's XM2 pair leaves saturation as C rises (−74 to −214 mV of VDS − VDSAT from 1.1 to 1.3 V), so the loss term falls where it should rise. A working state first appears between 0.25 and 0.30 uA.
+- At ss_cold and I0 = 2 uA the squarer/divider's XM4 pair (−26 mV) and XP2 (−14 mV) run out of room, which compresses the code-00 pole to 65 kHz against 137 kHz at tt; the row still holds there at 2.42.
+
+## Corner IG0 and the converter window
+
+The benches now apply the IG0 and IT0 that the tune computes from the beta fitted at each corner. That moved g0 at ff_cold from 8.11 to 5.88 uS and gave ss_hot a biquad (q 0.896, g0 5.18 uS, 4 outputs), but the converter pair's overdrive goes as sqrt(IG0/βc), so it falls to 0.062 V at ss_cold and 0.032 V at ff_cold against the 0.12 V floor (make converter-sweep). The pair's βc must be sized for the highest βu. g0 at ff_hot reads 6.74 uS against 6.5 uS, which comes from the low-pass DC gain error of the integrators there, not from IG0.
+
