@@ -106,9 +106,10 @@ def values(log, keys):
 
 
 # ORIENTATION
-# Magic's extraction does not know drain from source, so an extracted device may be listed backwards. A
-# terminal on the device's own body is its source (lvt devices sit in wells tied to their sources, others on
-# a rail); otherwise the device is turned to conduct from drain to source, as ngspice's vds tells. ngspice's
+# Magic's extraction does not know drain from source, so an extracted device may be listed backwards. The
+# terminal on a device's gate is its drain (a diode, even one that is reverse biased by design), and a terminal
+# on its own body is its source (lvt devices sit in wells tied to their sources, others on a rail); otherwise
+# the device is turned to conduct from drain to source, as ngspice's vds tells. ngspice's
 # id already follows the direction of conduction, so only vds changes sign.
 def orient(all_elements, found):
     """The elements with every MOS device's drain and source in the direction it conducts, and the values to match."""
@@ -120,6 +121,8 @@ def orient(all_elements, found):
         drain, gate, source, body = element.nodes
         if drain == source:
             backwards = False
+        elif drain == gate or source == gate:
+            backwards = source == gate
         elif source == body or drain == body:
             backwards = drain == body
         else:
@@ -139,21 +142,12 @@ def short_name(name):
 # A device is left out of the headroom figure by its role, read from its connections. Neither its name nor its
 # operating point may decide, because an extracted core renumbers its devices and a device that has collapsed
 # into triode must still count. Capacitor switches are closed switches on a select net. A diode-connected device
-# is saturated whenever it conducts, and the blocking diodes are diodes that sit off by design. A dummy has its
-# drain on its source. A PMOS whose source is not on its body and whose gate no diode drives (a cascode's would
-# be) is a series switch of the start-up injector, off in operation, and the current sources behind it sit at
-# the rail with it. The start-up detector drives those switches with logic levels, so the devices whose drains
-# are the switches' gates, and the devices whose drains are the gates of those (unless a diode drives them), sit
-# at a rail by design.
+# is saturated whenever it conducts, and the blocking diodes and the start-up feed are diodes that sit off by
+# design. A start-up shunt (a device that takes the feed past a diode whose cathode drives the shunt's own gate)
+# and a dummy with its drain on its source sit at a VDS near zero by design.
 def roles(devices, select_nets):
     """Reason by name for each device that is not held to saturation."""
-    diode_drains = {device.nodes[0] for device in devices if device.nodes[0] == device.nodes[1]}
-    switches = [device for device in devices
-                if device.polarity == "p" and device.nodes[2] != device.nodes[3] and device.nodes[1] not in diode_drains]
-    feeds = {switch.nodes[2] for switch in switches}
-    logic = {switch.nodes[1] for switch in switches}
-    drivers = [device for device in devices if device.nodes[0] in logic and device.nodes[0] != device.nodes[1]]
-    logic |= {driver.nodes[1] for driver in drivers if driver.nodes[1] not in diode_drains}
+    diodes = [device for device in devices if device.nodes[0] == device.nodes[1]]
     found = {}
     for device in devices:
         drain, gate, source, _ = device.nodes
@@ -163,12 +157,8 @@ def roles(devices, select_nets):
             found[device.name] = "shorted dummy"
         elif drain == gate:
             found[device.name] = "diode"
-        elif device in switches:
-            found[device.name] = "injector switch"
-        elif drain in feeds:
-            found[device.name] = "injector source"
-        elif drain in logic:
-            found[device.name] = "start-up detector"
+        elif any(diode.polarity == device.polarity and diode.nodes[0] == drain and diode.nodes[2] == gate for diode in diodes):
+            found[device.name] = "start-up shunt"
     return found
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it. They worked concrete cases through it by hand from the kit's model cards and ran no simulation, so the THD, noise and threshold figures in the failing cases are estimates. R1 to R11 come from the first reading and S1 to S5 from a second reading of the fixed plan. The fix column says what the design now does, which in several rows differs from the plan's fix because the transistors showed the plan's number to be wrong (see the design failure notes).
+The plan was reviewed before any design work by readers who had no part in it. They worked concrete cases through it by hand from the kit's model cards and ran no simulation, so the THD, noise and threshold figures in the failing cases are estimates. R1 to R11 come from the first reading and S1 to S5 from a second reading of the fixed plan. C1 to C10 come from a reading of the first cut on transistors, whose figures come from the ac bench's own decks and from probe runs in a scratch copy. The fix column says what the design now does, which in several rows differs from the plan's fix because the transistors showed the plan's number to be wrong (see the design failure notes).
 
 Status says whether the test or run exists and what it showed in the sign-off run of the datasheet, whether it comes later with its circuit, or whether the case is still open.
 
@@ -111,3 +111,64 @@ Status says whether the test or run exists and what it showed in the sign-off ru
      - Every copy gated by a state node is an nfet_01v8_lvt twin of the state unit (W = 0.6, L = 7), with its source on VL. The output noise allowance with lvt flicker noise is not recomputed yet.
      - The g0, thd and function rows at every corner, and the dynamic_range row.
      - twins built. Noise allowance comes with the model.
+
+   * - C1
+     - At ss_cold the operating point had VL at 0.549 V and state 2's squarer/divider M4 at 0.14 V of VDS, in triode, under a PMOS diode of 0.93 V. A lower diode VL alone left the sinks under the floating source nodes without room.
+     - serious
+     - VL comes from vl_regulator near 0.40 V at every corner, with its loop shown by the vl_loop bench. The squarer/divider PMOS were widened in a test (W = 12, L = 4 and W = 6, L = 2), which gave ss_cold a biquad but moved tt; not kept.
+     - The headroom rows (ac.headroom_mv, and at both ends of the I0 range in f0range), the vl_level and vl_phase_margin rows, and every row at ss_cold and ss_hot.
+     - STATUS_C1
+   * - C2
+     - The 1.5·I0 start-up current reached the state node through an nfet_01v8 whose body effect stopped it near 0.64 V at ss_cold, below the level where the state wakes, and its shunt's threshold lay above the state's trough at full signal.
+     - serious
+     - The injector feeds the state node through a pfet_01v8_lvt switch, turned off by a detector of ten state-device twins with a 2·I0 hysteresis pull-up, so it is off in operation and turns on again only near the twins' threshold. The source-node pull-up of the squarer/divider is switched with it.
+     - The startup row at every corner and the power row at tt. The injector's current during the 150 mV tone is not printed yet.
+     - STATUS_C2
+   * - C3
+     - At the top of the I0 range at ss_cold the gain root's stack needed about 1.73 V and its b device ran at 0.47 V of overdrive.
+     - serious
+     - Not fixed yet. The headroom figure at the top of the I0 range now shows it.
+     - The headroom_top row and the f0 rows at every corner.
+     - STATUS_C3
+   * - C4
+     - g0 read 7.76 uS at ff_cold because the benches applied IG0 and IT0 from the typical beta at every corner.
+     - serious
+     - The benches apply the corner's IG0 = G0²/βu and IT0 = 2·βu·VX² from the beta fitted there; I05 and I06 stay nominal. The converter pair's βc is not resized yet, so its overdrive leaves the 0.12 V floor at both cold corners.
+     - The g0 row at every corner and make converter-sweep.
+     - STATUS_C4
+   * - C5
+     - Power was 194 uW at tt against 200 uW, and the VL regulator added 3.5 uW.
+     - serious
+     - The start-up injector draws nothing in operation. The ac bench prints the supply current of each block.
+     - The power row, and the supply_ua figures of the ac bench.
+     - STATUS_C5
+   * - C6
+     - At ff_hot a second stable state (C1 at 1.78 V) existed because the loss cell's current fell as the state rose.
+     - serious
+     - Not fixed yet. A loss root with a weaker sink gave tt 5 outputs but lost ff_hot and ss_hot in a test, not kept.
+     - The state_sweep bench (state_crossings_c1 and _c2 rows) at every corner.
+     - STATUS_C6
+   * - C7
+     - The output mirrors are not cascoded; the notch at ff_cold was 15.9 dB deep against 20 dB.
+     - moderate
+     - Not fixed yet.
+     - The function row at every corner.
+     - STATUS_C7
+   * - C8
+     - The band-pass output stayed 26 dB under g0 from 100 Hz down instead of falling.
+     - moderate
+     - Comes with the replica Q path and the cascoded lines.
+     - A band-pass floor figure of the ac bench.
+     - comes later.
+   * - C9
+     - The translinear devices that feed a local sink sat at the edge of saturation at tt and out of it at ss_hot.
+     - serious
+     - Not fixed yet. The headroom figure names the device with the least room.
+     - The headroom rows.
+     - STATUS_C9
+   * - C10
+     - The thd bench at tt gave 1.952 % against 2 %, mostly second harmonic from the input difference and VL's swing.
+     - serious
+     - VL is regulated at low impedance; the input copies are not lengthened or cascoded yet.
+     - The thd row at every corner.
+     - STATUS_C10

@@ -44,11 +44,8 @@ Circuit: obetra ac_listing
   2497 : m.xdut.xs1.xgain.xm2a.{NFET} xdut.xs1.xgain.n2 xdut.c1 xdut.xs1.xgain.s xdut.xs1.xgain.s xdut.xs1.xgain.xm2a:lvt l=7 w=0.6
   2497 : m.xdut.xs1.xgain.xm4a.{NFET} xdut.xs1.xgain.n4 xdut.xs1.xgain.b xdut.vl xdut.vl xdut.xs1.xgain.xm4a:lvt l=7 w=0.6
   2497 : m.xdut.xs1.xcap.xm1.{SWITCH} xdut.xs1.xcap.plate0a cs0 xdut.xs1.ct 0 xdut.xs1.xcap.xm1:nshort l=0.5 w=1
-  2963 : m.xdut.xs1.xbias.xsw.{PFET} xdut.c1 xdut.xs1.xbias.en xdut.xs1.xbias.su vdd xdut.xs1.xbias.xsw:plowvt_model l=2 w=1
-  2963 : m.xdut.xs1.xbias.xp4.{PFET} xdut.xs1.xbias.su xdut.pi0 vdd vdd xdut.xs1.xbias.xp4:plowvt_model l=4 w=2
-  2963 : m.xdut.xs1.xbias.xpe.{PFET} xdut.xs1.xbias.en xdut.pi0 vdd vdd xdut.xs1.xbias.xpe:plowvt_model l=4 w=2
-  2497 : m.xdut.xs1.xbias.xni.{SWITCH} xdut.xs1.xbias.en xdut.xs1.xbias.det xdut.vl 0 xdut.xs1.xbias.xni:nshort l=1 w=1
-  2497 : m.xdut.xs1.xbias.xnd1.{NFET} xdut.xs1.xbias.det xdut.c1 xdut.vl xdut.vl xdut.xs1.xbias.xnd1:lvt l=7 w=0.6
+  2497 : m.xdut.xs1.xbias.xnu1.{SWITCH} xdut.xs1.xbias.su xdut.xs1.xbias.su xdut.c1 0 xdut.xs1.xbias.xnu1:nshort l=1 w=1
+  2497 : m.xdut.xs1.xbias.xnu2.{SWITCH} xdut.xs1.xbias.su xdut.c1 xdut.vl 0 xdut.xs1.xbias.xnu2:nshort l=0.5 w=10
   2497 : m.xdut.xom.xdummy.{SWITCH} xdut.ilp xdut.xom.g xdut.ilp 0 xdut.xom.xdummy:nshort l=1 w=1
   2603 : .model xdut.xbm.xn01:nshort_model.26 nmos level=54 lmin=4e-6 lmax=8e-6 vth0=0.5096 kt1=-0.
 """
@@ -60,11 +57,8 @@ DEVICES = {  # name without the kit's model, and that model
     "m.xdut.xs1.xgain.xm2a": NFET,
     "m.xdut.xs1.xgain.xm4a": NFET,
     "m.xdut.xs1.xcap.xm1": SWITCH,
-    "m.xdut.xs1.xbias.xsw": PFET,
-    "m.xdut.xs1.xbias.xp4": PFET,
-    "m.xdut.xs1.xbias.xpe": PFET,
-    "m.xdut.xs1.xbias.xni": SWITCH,
-    "m.xdut.xs1.xbias.xnd1": NFET,
+    "m.xdut.xs1.xbias.xnu1": SWITCH,
+    "m.xdut.xs1.xbias.xnu2": SWITCH,
     "m.xdut.xom.xdummy": SWITCH,
 }
 
@@ -81,11 +75,8 @@ OPERATING = {
     "m.xdut.xs1.xgain.xm2a": (0.25, 0.19, 0.6e-6),  # 60 mV, the worst held device
     "m.xdut.xs1.xgain.xm4a": (0.40, 0.21, 0.6e-6),
     "m.xdut.xs1.xcap.xm1": (0.0, 0.05, 0.0),
-    "m.xdut.xs1.xbias.xsw": (-0.7, -0.05, 0.0),
-    "m.xdut.xs1.xbias.xp4": (0.0, 0.18, 0.0),
-    "m.xdut.xs1.xbias.xpe": (-0.001, -0.12, 0.0),
-    "m.xdut.xs1.xbias.xni": (1.4, 0.04, 1e-12),
-    "m.xdut.xs1.xbias.xnd1": (0.01, 0.1, 0.45e-6),
+    "m.xdut.xs1.xbias.xnu1": (0.0, 0.05, 0.0),
+    "m.xdut.xs1.xbias.xnu2": (0.001, 0.06, 1.2e-6),
     "m.xdut.xom.xdummy": (0.0, 0.04, 0.0),
 }
 OTHERS = {"ii0": ("current", 0.8e-6), "r.xdut.xvl.xra1.x0.rhead": ("i", 0.9e-6), "vsupply": ("i", -7.7e-6)}
@@ -206,10 +197,8 @@ def test_headroom_known_answer(circuit):
     assert margin == pytest.approx(0.06, abs=1e-9)
     assert excluded == {
         "capacitor switch": [full("m.xdut.xs1.xcap.xm1")],
-        "diode": [full("m.xdut.xbm.xn01"), full("m.xdut.xbm.xp01")],
-        "injector switch": [full("m.xdut.xs1.xbias.xsw")],
-        "injector source": [full("m.xdut.xs1.xbias.xp4")],
-        "start-up detector": [full("m.xdut.xs1.xbias.xpe"), full("m.xdut.xs1.xbias.xni"), full("m.xdut.xs1.xbias.xnd1")],
+        "diode": [full("m.xdut.xbm.xn01"), full("m.xdut.xbm.xp01"), full("m.xdut.xs1.xbias.xnu1")],
+        "start-up shunt": [full("m.xdut.xs1.xbias.xnu2")],
         "shorted dummy": [full("m.xdut.xom.xdummy")],
     }
     assert held[full("m.xdut.xs1.xgain.xp2")] == pytest.approx(0.44, abs=1e-9)
@@ -319,6 +308,7 @@ EXTRACTED = f"""
   2491 : m.xdut.xs1.x2.{SWITCH} 0 xdut.xs1.xgain_n2 xdut.xs1.xgain_s 0 xdut.xs1.x2:nshort_model l=2 w=1
   2963 : m.xdut.xs1.x9.{PFET} xdut.c1 xdut.xs1.xbias_en xdut.xs1.xbias_su vdd xdut.xs1.x9:plowvt_model l=2 w=1
   2963 : m.xdut.xs1.x7.{PFET} xdut.xs1.xbias_su xdut.xs1.xbias_en xdut.c1 vdd xdut.xs1.x7:plowvt_model l=2 w=1
+  2497 : m.xdut.xs1.x5.{SWITCH} xdut.c1 xdut.xs1.xbias_su xdut.xs1.xbias_su 0 xdut.xs1.x5:nshort_model l=1 w=1
 """
 # Values as ngspice prints them for the listed order: vds turns sign on a backwards device, id does not.
 EXTRACTED_VALUES = {
@@ -327,6 +317,7 @@ EXTRACTED_VALUES = {
     "m.xdut.xs1.x2": (-0.33, 0.20, 4.2e-6),
     "m.xdut.xs1.x9": (0.52, 0.05, 1e-12),
     "m.xdut.xs1.x7": (-0.52, 0.05, 1e-12),
+    "m.xdut.xs1.x5": (0.73, 0.05, 1e-15),  # a start-up diode, reverse biased in operation and listed backwards
 }
 
 
@@ -349,6 +340,7 @@ def test_orient_turns_backwards_devices():
     assert nodes["x0"] == ("xdut.xs1.xloss_n2", "xdut.c1", "xdut.xs1.xloss_s", "xdut.xs1.xloss_s")  # lvt well on its source
     assert nodes["x2"] == ("xdut.xs1.xgain_s", "xdut.xs1.xgain_n2", "0", "0")
     assert nodes["x9"] == nodes["x7"] == ("xdut.c1", "xdut.xs1.xbias_en", "xdut.xs1.xbias_su", "vdd")  # by vds
+    assert nodes["x5"] == ("xdut.xs1.xbias_su", "xdut.xs1.xbias_su", "xdut.c1", "0")  # a diode keeps its gate on its drain
     by_name = {element.name.split(".")[3]: element.name for element in turned if element.kind == "m"}
     assert found[(by_name["x25"], "vds")] == pytest.approx(1.21)
     assert found[(by_name["x2"], "vds")] == pytest.approx(0.33)

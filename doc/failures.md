@@ -93,14 +93,16 @@ Three faults were met while the core was first drawn, each found by signoff's DR
 
 ## Start-up injector in operation
 
-The start-up branch of each state fed 1.5·I0 into a shunt to VL for as long as the filter ran, 2.6 uA of supply current at tt, and with the VL regulator in place the startup bench read 201.3 uW at tt against the 200 uW limit. The injector now reaches the state node through a pfet_01v8_lvt switch that a detector opens: state-device twins on the state node pull a detector node down against a pull-up, and an inverter with its source on VL drives the switch. The squarer/divider's source-node pull-up is switched with it.
+The start-up branch of each state feeds 1.5·I0 into a shunt to VL for as long as the filter runs, 2.6 uA of supply current at tt, and with the VL regulator in place the startup bench read 201.3 uW at tt against the 200 uW limit. A 0.2-unit centring copy in place of the 0.3-unit one (XP8, chosen for the notch at f0) brings it to 199.9 uW, which meets the row with almost no margin.
+
+An injector that draws nothing in operation was built and tried: the 1.5·I0 reached the state node through a pfet_01v8_lvt switch, which a detector of state-device twins against a pull-up opened through an inverter with its source on VL, and the squarer/divider's source-node pull-up was switched with it.
 
 - With four twins tripping at I0/8 each and no hysteresis, the startup ramp at tt ended with both states near 0.93 V and the supply current jumping between 60 and 125 uA: the injector fired at each trough of a ringing state and kept it going.
-- A hysteresis pull-up of 2·I0, switched on with the injector, with a quarter-I0 standing pull-up and ten state units as twins, trips the injector off near 1.0 V at tt and on again only near the state device's threshold. On the schematic the startup bench then settled in 138.6 us at 193.4 uW at tt (run `signoff sim signoff/obetra.toml startup --corner tt --samples 0 --schematic`).
+- With a 2·I0 hysteresis pull-up switched on with the injector, a quarter-I0 standing pull-up and ten state units as twins, the startup bench settled at tt in 138.6 us at 193.4 uW on the schematic. But the detector is a latch, and the operating point at the bottom of the I0 range at tt then landed in the state with both state nodes high (C1 1.32 V, C2 1.38 V), although the working state (1.147 V and 1.106 V, where forcing both nodes left under 2 nA) still solved the DC equations. Node guesses on the detector, stronger guesses on the state nodes and source stepping did not bring the solver back, and the state sweep found five zero crossings on C1 at tt against three. So the f0range bench lost tt, and the injector was not kept.
 
 ## The drawn core makes the filter oscillate
 
-With the extraction of the drawn core in place of its schematic, the startup bench at tt ended with C1 at 0.90 V against the 1.13 V working level, and a transient started from the ac bench's own operating point left it within 1 us: a growing oscillation near 5 MHz on the squarer/dividers' input nodes, the square roots' sink gates and the dividers' source nodes, settling into a limit cycle in which the dividers' inputs swing from rail to rail. The working point that the ac bench linearises is therefore not a stable one on the extracted core, so its AC figures there mean nothing.
+With the extraction of the drawn core in place of its schematic, the startup bench at tt ended with C1 at 1.00 V (the start-up branch in the design) or 0.90 V (the switched injector above) against the 1.13 V working level. With the switched injector, which the runs below used, a transient started from the ac bench's own operating point left it within 1 us: a growing oscillation near 5 MHz on the squarer/dividers' input nodes, the square roots' sink gates and the dividers' source nodes, settling into a limit cycle in which the dividers' inputs swing from rail to rail. The working point that the ac bench linearises is therefore not a stable one on the extracted core, so its AC figures there mean nothing.
 
 - Dropping the extraction's wiring capacitances made the same deck settle at the working point. The layout routes every net on metal3 tracks at 0.8 um pitch to a metal4 spine right of the whole cell, which leaves 100 to 175 fF on most inner nets (PU 175 fF, the gain root's N2 175 fF, its source node 139 fF).
 - On the schematic, 40 fF on the gain square_root's floating source node of each state was enough to start the oscillation, and 30 fF on each inner net of the core as well; 40 fF on any other single inner net was not. More capacitance on that root's sink gate (0.4 and 1 pF), on the squarer/divider's sink gate and input node (up to 1 pF) or on the state nodes (1 and 3 pF) did not stop it.
