@@ -172,7 +172,9 @@ library = data.get("library", {})
 entries = {name: dict(library) for name in library.get("cells", [])}
 for entry in data.get("cell", []):
     entries.setdefault(entry["name"], dict(library)).update(entry)
-drawn = {name for name, entry in entries.items() if any(entry.get(key) for key in ("layout", "extracted", "parasitics", "netlist"))}
+variables = data.get("vars", {})
+expand = lambda value: re.sub(r"\$$(\w+)", lambda match: str(variables.get(match[1], match[0])), value) if isinstance(value, str) else value
+drawn = {name for name, entry in entries.items() if any(expand(entry.get(key)) for key in ("layout", "extracted", "parasitics", "netlist"))}
 
 status = 0
 for bench in benches:

@@ -117,43 +117,43 @@ Status says whether the test or run exists and what it showed in the sign-off ru
      - serious
      - VL comes from vl_regulator near 0.40 V at every corner, with its loop shown by the vl_loop bench. The squarer/divider PMOS were widened in a test (W = 12, L = 4 and W = 6, L = 2), which gave ss_cold a biquad but moved tt; not kept.
      - The headroom rows (ac.headroom_mv, and at both ends of the I0 range in f0range), the vl_level and vl_phase_margin rows, and every row at ss_cold and ss_hot.
-     - STATUS_C1
+     - VL 0.390 to 0.412 V with 55.7 deg or more at every corner, met. headroom 62.8 mV at tt, 21.2 mV at ss_hot, −97.8 mV at ff_hot, no value at ss_cold, listed.
    * - C2
      - The 1.5·I0 start-up current reached the state node through an nfet_01v8 whose body effect stopped it near 0.64 V at ss_cold, below the level where the state wakes, and its shunt's threshold lay above the state's trough at full signal.
      - serious
-     - The injector feeds the state node through a pfet_01v8_lvt switch, turned off by a detector of ten state-device twins with a 2·I0 hysteresis pull-up, so it is off in operation and turns on again only near the twins' threshold. The source-node pull-up of the squarer/divider is switched with it.
-     - The startup row at every corner and the power row at tt. The injector's current during the 150 mV tone is not printed yet.
-     - STATUS_C2
+     - Not fixed yet. A switched injector with a hysteresis detector started tt cleanly at 193 uW but made the operating point land in a high state at the bottom of the I0 range, so it was not kept (design failure notes).
+     - The startup row at every corner and the state_sweep bench. The injector's current during the 150 mV tone is not printed yet.
+     - startup met at four corners, no value at ss_cold; the state sweep finds a dead state near 0.85 V at tt and ss_hot, listed.
    * - C3
      - At the top of the I0 range at ss_cold the gain root's stack needed about 1.73 V and its b device ran at 0.47 V of overdrive.
      - serious
      - Not fixed yet. The headroom figure at the top of the I0 range now shows it.
      - The headroom_top row and the f0 rows at every corner.
-     - STATUS_C3
+     - headroom_top −83.2 mV at tt, −236.4 mV at ss_hot, −173.7 mV at ff_hot (the gain root's sink), 44.4 mV at ff_cold; f0_top 82.2 kHz at ff_hot, listed.
    * - C4
      - g0 read 7.76 uS at ff_cold because the benches applied IG0 and IT0 from the typical beta at every corner.
      - serious
      - The benches apply the corner's IG0 = G0²/βu and IT0 = 2·βu·VX² from the beta fitted there; I05 and I06 stay nominal. The converter pair's βc is not resized yet, so its overdrive leaves the 0.12 V floor at both cold corners.
      - The g0 row at every corner and make converter-sweep.
-     - STATUS_C4
+     - g0 5.69 uS at tt, 5.75 uS at ff_cold, 4.99 uS at ss_hot, 6.57 uS at ff_hot (over), listed. The converter pair's overdrive falls to 0.062 V at ss_cold and 0.032 V at ff_cold, listed.
    * - C5
      - Power was 194 uW at tt against 200 uW, and the VL regulator added 3.5 uW.
      - serious
-     - The start-up injector draws nothing in operation. The ac bench prints the supply current of each block.
+     - The ac bench prints the supply current of each block. A 0.2-unit centring copy keeps the power row met with the VL regulator in place; the 180 uW aim is not reached.
      - The power row, and the supply_ua figures of the ac bench.
-     - STATUS_C5
+     - power met at 199.9 uW at tt, 0.05 % under the limit; the 180 uW aim is listed.
    * - C6
      - At ff_hot a second stable state (C1 at 1.78 V) existed because the loss cell's current fell as the state rose.
      - serious
      - Not fixed yet. A loss root with a weaker sink gave tt 5 outputs but lost ff_hot and ss_hot in a test, not kept.
      - The state_sweep bench (state_crossings_c1 and _c2 rows) at every corner.
-     - STATUS_C6
+     - state_crossings_c1 is 1 at ff_hot and ff_cold (the ff_hot high state is gone with the corner's IT0), 3 at tt and ss_hot, listed.
    * - C7
      - The output mirrors are not cascoded; the notch at ff_cold was 15.9 dB deep against 20 dB.
      - moderate
      - Not fixed yet.
      - The function row at every corner.
-     - STATUS_C7
+     - function 5 at tt, 4 at ff_hot and ff_cold, 3 at ss_hot, listed.
    * - C8
      - The band-pass output stayed 26 dB under g0 from 100 Hz down instead of falling.
      - moderate
@@ -165,10 +165,10 @@ Status says whether the test or run exists and what it showed in the sign-off ru
      - serious
      - Not fixed yet. The headroom figure names the device with the least room.
      - The headroom rows.
-     - STATUS_C9
+     - headroom_bottom 5.0 mV at tt and −11.6 mV at ss_hot (the loss root's XM2), listed.
    * - C10
      - The thd bench at tt gave 1.952 % against 2 %, mostly second harmonic from the input difference and VL's swing.
      - serious
      - VL is regulated at low impedance; the input copies are not lengthened or cascoded yet.
      - The thd row at every corner.
-     - STATUS_C10
+     - thd 1.41 % at tt and 1.72 % at ff_cold, met; 4.14 % at ss_hot and 11.9 % at ff_hot, listed.

@@ -24,27 +24,57 @@ The leaf cells (converter, square_root, squarer_divider, capacitor_bank, state_b
 
 ## Results
 
-The figures below come from `signoff run signoff/obetra.toml`, which CI runs on every landing, on the schematics (the core is drawn, but signoff/obetra.toml does not give it a layout key yet, so nothing in the whole filter is extracted, and the model is not built). tt is 1.8 V and 27 C, ss_cold 1.62 V and −40 C, ff_hot 1.98 V and 85 C, ss_hot 1.62 V and 85 C, ff_cold 1.98 V and −40 C. Each bench tunes the filter at its corner first (capacitor code and I0 for 80 kHz). At ss_cold, ss_hot and ff_hot the filter finds no working operating point yet, so those corners give no value; the design failure notes say why.
+The figures below come from `signoff run signoff/obetra.toml`, which CI runs on every landing, on the schematics. The core is drawn, but with its extraction in place the filter oscillates near 5 MHz at tt (design failure notes), so the whole filter is still simulated from the schematic, and the model is not built. tt is 1.8 V and 27 C, ss_cold 1.62 V and −40 C, ff_hot 1.98 V and 85 C, ss_hot 1.62 V and 85 C, ff_cold 1.98 V and −40 C. Each bench tunes the filter at its corner first (capacitor code and I0 for 80 kHz, IG0 and IT0 from the beta fitted there). At ss_cold the tune finds no biquad, so that corner gives no value.
 
-| Row | Limit | tt | ff_cold | ss_cold, ss_hot, ff_hot | Source | Status |
-|---|---|---|---|---|---|---|
-| f0_bottom | at most 50 kHz | 40.1 kHz | 36.5 kHz | no value | schematic (the row asks for extracted) | pending |
-| f0_top | at least 100 kHz | 128.2 kHz | 125.2 kHz | no value | schematic (the row asks for extracted) | pending |
-| f0_top_stretch | at least 150 kHz (stretch) | 128.2 kHz | 125.2 kHz | no value | schematic | stretch, not met |
-| q | 0.8 to 1.25 | 0.94 | 1.01 | no value | schematic | pending |
-| g0 | 3.5 to 6.5 uS | 5.32 uS | 7.76 uS | no value | schematic | pending |
-| thd | at most 2 % | 1.95 % | 3.89 % | no value | schematic | pending |
-| function | 5 of 5 outputs | 5 | 4 | no value | schematic | pending |
-| function_typical | 5 of 5 outputs, tt only | 5 | | | schematic | met |
-| stability | at most 50 us | 11.9 us | 16.2 us | no value | schematic | pending |
-| startup | at most 500 us | 128 us | 127 us | no value | schematic | pending |
-| power | at most 200 uW, tt only | 194 uW | | | schematic | met |
-| mismatch | at least 0.95 of 40 samples at ss_cold | | | no value | schematic | pending |
-| dynamic_range | at least 48 dB | | | | model (estimate) | not built |
-| dynamic_range_stretch | at least 56 dB (stretch) | | | | model (estimate) | not built |
-| model_agreement | at most 1 dB | | | | model against schematic | not built |
+| Row | Limit | tt | ss_hot | ff_hot | ff_cold | ss_cold | Status |
+|---|---|---|---|---|---|---|---|
+| f0_bottom | at most 50 kHz | 34.0 kHz | 34.4 kHz | no value | 30.9 kHz | no value | pending |
+| f0_top | at least 100 kHz | 115.8 kHz | 104.6 kHz | 82.2 kHz | 111.6 kHz | no value | pending |
+| f0_top_stretch | at least 150 kHz (stretch) | 115.8 kHz | 104.6 kHz | 82.2 kHz | 111.6 kHz | no value | stretch, not met |
+| q | 0.8 to 1.25 | 0.910 | 0.862 | 0.859 | 0.921 | no value | pending |
+| g0 | 3.5 to 6.5 uS | 5.69 uS | 4.99 uS | 6.57 uS | 5.75 uS | no value | pending |
+| thd | at most 2 % | 1.41 % | 4.14 % | 11.9 % | 1.72 % | no value | pending |
+| function | 5 of 5 outputs | 5 | 3 | 4 | 4 | no value | pending |
+| function_typical | 5 of 5 outputs, tt only | 5 | | | | | met |
+| stability | at most 50 us | 11.8 us | 12.7 us | 12.0 us | 11.4 us | no value | pending |
+| startup | at most 500 us | 112 us | 113 us | 89 us | 114 us | no value | pending |
+| power | at most 200 uW, tt only | 199.9 uW | | | | | met |
+| mismatch | at least 0.95 of 40 samples at ss_cold | | | | | no value | pending |
+| dynamic_range | at least 48 dB | | | | | | not built |
+| dynamic_range_stretch | at least 56 dB (stretch) | | | | | | not built |
+| model_agreement | at most 1 dB | | | | | | not built |
 
-The drawn core has its own configuration, signoff/state_core.toml (kind analog, tt, ss_cold and ff_hot). Its CI run passes DRC (0 errors) and LVS (a match), with an area of 51,571 um² (231.5 × 222.7 um). Its one row, tuning_ratio, has no figure yet, because the pole bench is not written, so that run ends SIGNOFF OPEN too.
+The project adds rows of its own to the same run:
+
+| Row | Limit | tt | ss_hot | ff_hot | ff_cold | ss_cold | Status |
+|---|---|---|---|---|---|---|---|
+| vl_level | 0.38 to 0.42 V | VL from 0.390 to 0.412 V over the five corners | | | | | met |
+| vl_phase_margin | at least 45 deg | 55.7 to 65.3 deg over the five corners | | | | | met |
+| headroom, at the 80 kHz tune | at least 50 mV | 62.8 mV | 21.2 mV | −97.8 mV | 114.9 mV | no value | pending |
+| headroom_bottom, I0 = 0.2 uA | at least 50 mV | 5.0 mV | −11.6 mV | −918.6 mV | 34.7 mV | no value | pending |
+| headroom_top, I0 = 2 uA | at least 50 mV | −83.2 mV | −236.4 mV | −173.7 mV | 44.4 mV | no value | pending |
+| state_crossings_c1 | exactly 1 | 3 | 3 | 1 | 1 | no value | pending |
+| state_crossings_c2 | exactly 1 | 3 | 1 | 1 | 1 | no value | pending |
+
+The headroom figure is the smallest VDS − VDSAT of every device meant to be saturated, and the state crossings count the zero crossings of the net current into a state node forced from 0 V to the supply.
+
+The ac bench also prints the supply current of each block from the operating point. At tt (the same run):
+
+| Block | Supply current |
+|---|---|
+| state_core, state 1 | 26.8 uA |
+| state_core, state 2 | 23.8 uA |
+| output_mirror | 22.1 uA |
+| signal_mirror | 10.5 uA |
+| bias_mirror | 6.6 uA |
+| control currents | 5.8 uA |
+| q_feedback | 5.5 uA |
+| converter | 3.1 uA |
+| input square_roots | 2 × 2.5 uA |
+| vl_regulator | 1.9 uA |
+| total, from the supply source | 111.1 uA |
+
+The drawn core has its own configuration, signoff/state_core.toml (kind analog, tt, ss_cold and ff_hot). Its run passes DRC (0 errors) and LVS (a match), with an area of 51,571 um² (231.5 × 222.7 um), and catches its planted layout fault. Its one row, tuning_ratio, reads 3.90 at tt and 2.45 at ss_cold on the extracted core and has no value at ff_hot, so that run ends SIGNOFF OPEN too.
 
 Stretch rows are printed and gate nothing. Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, so the run ends SIGNOFF OPEN, which is not a sign-off.
 
@@ -71,6 +101,8 @@ make test
 | `make converter-sweep` | sweeps the converter and input square_roots at ss_cold, ff_cold and ff_hot and rewrites `doc/converter_sweep.md` |
 | `make model` | fits the error and noise model and prints dynamic range (not built yet) |
 | `make layout` | flattens state_core and draws it in Magic into `build/layout/state_core.gds`; `signoff run signoff/state_core.toml` checks it |
+| `make layout-png` | draws `doc/state_core_layout.png` from the layout |
+| `make crossings` | runs each block's shortest bench at the range crossings in `benches/crossings.toml` and rewrites `doc/crossings.md` |
 | `make check` | runs `signoff run` on every configuration in `signoff/` |
 
 When VDD and TEMP match no corner of the process, `make sim` runs the nearest corner of that process at the given supply and temperature. CI runs `bash .ci/run`, which installs its packages, builds the netlists, runs the tests and then `make check`.

@@ -2,7 +2,7 @@
 
 obetra is a square-root-domain trans-admittance universal biquad for SKY130 at 1.8 V. A voltage between VIN and VREF gives five output currents, low-pass, band-pass, high-pass, notch and all-pass, each with a trans-admittance of g0 = 5 uS in its pass band. f0 is set by the control current I0 and a two-bit capacitor code, Q by the ratio of I05 to I06, and g0 by IG0.
 
-This is a first cut on transistors. It works at the typical corner and at ff_cold; at ss_cold, ss_hot and ff_hot it does not yet find its working state. The results table in the README holds every row of the specification with the run that made it, and `signoff/pending` lists what is not met or not built. No part of the filter is drawn yet, and the model is not built.
+This is a first cut on transistors. It meets every row at the typical corner and finds its working state at ss_hot, ff_hot and ff_cold, with rows still missed there; at ss_cold the tune finds no biquad. The core is drawn, but with its extraction in place the filter oscillates near 5 MHz, so every figure here is from the schematic. The results table in the README holds every row of the specification with the run that made it, and `signoff/pending` lists what is not met or not built. The model is not built.
 
 ## Pins
 
@@ -29,22 +29,24 @@ From `make tune` (the tune bench at tt, F0 = 80k, Q = 1, G0 = 5u):
 | βu, state unit | 15.84 uA/V² |
 | βc, converter pair device | 27.08 uA/V² |
 | code | 01 (13.34 pF by AC at 80 kHz) |
-| I0 after the AC correction | 0.800 uA |
+| I0 after the AC correction | 0.881 uA |
 | I05, I06 | 0.8, 0.4 uA |
 | IG0 | 1.58 uA |
 | IT0 | 2.14 uA |
 | converter pair overdrive VOV0 | 0.241 V |
-| margins at 50 and 100 kHz | 1.18 and 1.34 |
+| margins at 50 and 100 kHz | 1.18 and 1.34 (tune estimate) |
 
-IG0 and IT0 are computed from βu at tt and kept at every corner, as are I05 and I06, so only f0 is trimmed. The sign-off run gives at tt: f0 = 80.9 kHz, Q = 0.94, g0 = 5.32 uS, band-pass peak 4.89 uS, all five outputs within 2 dB and 30 degrees of the ideal biquad at f0/4, f0/2, f0, 2·f0 and 4·f0 (with the notch 20 dB down at f0 and the high-pass 20 dB down at f0/4), LP THD 1.95 % at 150 mV and 10 kHz, settling 11.9 us after a 100 mV step, start-up within 128 us over the three start-up cases, and 194 uW from the supply, control currents included.
+IG0 and IT0 are computed from the βu fitted at each corner, while I05 and I06 keep their nominal values, so Q is not trimmed. The sign-off run of the README gives at tt: f0 = 79.9 kHz, Q = 0.910, g0 = 5.69 uS, band-pass peak 5.27 uS, all five outputs within 2 dB and 30 degrees of the ideal biquad at f0/4, f0/2, f0, 2·f0 and 4·f0 (with the notch 20 dB down at f0 and the high-pass 20 dB down at f0/4), LP THD 1.41 % at 150 mV and 10 kHz, settling 11.8 us after a 100 mV step, start-up within 112 us over the three start-up cases, and 199.9 uW from the supply, control currents included.
 
 The two plots are written by `python3 doc/plots.py` from the sign-off run's folder, build/signoff/obetra.
 
 ![AC response of the five outputs at tt](ac_response.png)
 
-The band-pass output keeps a floor of 0.25 uS at low frequency and the high-pass one of 0.06 uS, because the integrator DC gains are centred to within a few percent only. The notch at f0 is 29 dB below g0 at tt.
+The band-pass output keeps a floor of 0.47 uS at 100 Hz and the high-pass one of 0.13 uS, because the integrator DC gains are centred to within a few percent only. The notch at f0 is 26.2 dB below g0 at tt.
 
 ![State nodes during a supply ramp at tt](startup.png)
+
+![The drawn state core, from `make layout-png`](state_core_layout.png)
 
 ## What changed for SKY130, and why
 
@@ -56,8 +58,8 @@ The band-pass output keeps a floor of 0.25 uS at low frequency and the high-pass
 
 ## Power at tt
 
-The startup bench measures 194 uW at tt, against 200 uW. The output pins carry their quiescent currents (about 26 uA from the supply), because the replicas that would take them out are not built yet.
+The startup bench measures 199.9 uW at tt, against 200 uW, with the VL regulator's 1.9 uA included. The README gives the supply current of each block. The output pins carry their quiescent currents (about 22 uA from the supply), because the replicas that would take them out are not built yet.
 
 ## Open items
 
-The corners ss_cold, ss_hot and ff_hot, the converter's overdrive window at the cold corners, g0 and THD at ff_cold, the drawn core, the model, the planted faults, the output cascodes and the replica Q path are open. `signoff/pending` gives each with its figure, and the design failure notes give the causes found so far.
+The rows missed at ss_cold, ss_hot and ff_hot, the converter's overdrive window at the cold corners, the drawn core in the whole filter, the model, the circuit fault that moves a model figure, the output cascodes and the replica Q path are open. `signoff/pending` gives each with its figure, and the design failure notes give the causes found so far.
