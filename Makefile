@@ -113,22 +113,12 @@ define SIM_SCRIPT
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
+sys.path.insert(0, "benches")
+from configuration import load
+
 config, wanted, vdd, temp, jobs, only = sys.argv[1:]
-
-
-def load(path):
-    data = tomllib.loads(Path(path).read_text())
-    included = data.pop("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        for key, value in load(name).items():
-            if isinstance(value, list):
-                data[key] = value + data.get(key, [])
-            else:
-                data.setdefault(key, value)
-    return data
 
 
 def words(path, seen, title=False):

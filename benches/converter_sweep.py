@@ -421,6 +421,15 @@ def report(sections):
     ])
 
 
+def measure(corner, converter_devices, folder=None, unit_models=None, models=None):
+    """Figures and window misses of one corner, with IG0 and IT0 set from the unit's beta fitted there."""
+    beta_u = unit_beta(corner, folder, unit_models)
+    currents = controls(beta_u)
+    results, misses = figures(simulate(corner, converter_devices, currents, folder, models), converter_devices)
+    results.update(beta_u_ua=beta_u * 1e6, ig0_ua=currents["ig0"] * 1e6, it0_ua=currents["it0"] * 1e6)
+    return results, misses
+
+
 def signoff_corner():
     """One corner as a signoff command bench, with the corner's own models, supply and temperature."""
     try:
@@ -431,13 +440,9 @@ def signoff_corner():
     except KeyError as missing:
         sys.exit(f"converter_sweep.py: {missing} is not set: run --signoff through signoff")
     try:
-        converter_devices = devices(NETLISTS / "converter.spice")
-        beta_u = unit_beta(corner, folder, [header])
-        currents = controls(beta_u)
-        results, misses = figures(simulate(corner, converter_devices, currents, folder, models), converter_devices)
+        results, misses = measure(corner, devices(NETLISTS / "converter.spice"), folder, [header], models)
     except (SweepError, MeasureError, KeyError) as error:
         sys.exit(f"converter_sweep.py: {error}")
-    results.update(beta_u_ua=beta_u * 1e6, ig0_ua=currents["ig0"] * 1e6, it0_ua=currents["it0"] * 1e6)
     for figure, value in results.items():
         print(f"  smallest headroom in {value}" if isinstance(value, str) else f"{figure} = {value:.4g}")
     for miss in misses:
@@ -463,11 +468,7 @@ def main():
         name, section, supply, temperature = corner
         print(f"corner {name} ({section}, {supply} V, {temperature} C)", flush=True)
         try:
-            converter_devices = devices(NETLISTS / "converter.spice")
-            beta_u = unit_beta(corner)
-            currents = controls(beta_u)
-            results, misses = figures(simulate(corner, converter_devices, currents), converter_devices)
-            results.update(beta_u_ua=beta_u * 1e6, ig0_ua=currents["ig0"] * 1e6, it0_ua=currents["it0"] * 1e6)
+            results, misses = measure(corner, devices(NETLISTS / "converter.spice"))
         except (SweepError, MeasureError, KeyError) as error:
             print(f"{name} failed: {error}", flush=True)
             failed = True

@@ -3,9 +3,10 @@ import argparse
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import configuration
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("benches/crossings.toml")
@@ -18,22 +19,10 @@ DECK_MINUTES = 10
 
 
 # CONFIGURATION
-def load(path):
-    data = tomllib.loads((ROOT / path).read_text())
-    included = data.pop("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        for key, value in load(name).items():
-            if isinstance(value, list):
-                data[key] = value + data.get(key, [])
-            else:
-                data.setdefault(key, value)
-    return data
-
-
 def limits():
     """The row name and limit of every figure that signoff/obetra.toml judges, for reading beside the figures."""
     found = {}
-    for row in load(LIMITS).get("spec", []):
+    for row in configuration.load(LIMITS, ROOT).get("spec", []):
         if row.get("stretch"):
             continue
         bounds = [f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in row]
@@ -172,7 +161,7 @@ def main():
     parser = argparse.ArgumentParser(description=f"Run each bench of {CONFIG} at each of its corners and write {REPORT}.")
     parser.add_argument("--from-logs", action="store_true", help=f"rewrite {REPORT} from the runs kept under {RUNS}, running nothing")
     arguments = parser.parse_args()
-    config = load(CONFIG)
+    config = configuration.load(CONFIG, ROOT)
     if not config.get("corner") or not config.get("bench"):
         sys.exit(f"crossings.py: {CONFIG} has no corners or no benches")
     known = limits()
