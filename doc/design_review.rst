@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it. They worked concrete cases through it by hand from the kit's model cards and ran no simulation, so the THD, noise and threshold figures in the failing cases are estimates. R1 to R11 come from the first reading and S1 to S5 from a second reading of the fixed plan. C1 to C10 come from a reading of the first cut on transistors, whose figures come from the ac bench's own decks and from probe runs in a scratch copy. The fix column says what the design now does, which in several rows differs from the plan's fix because the transistors showed the plan's number to be wrong (see the design failure notes).
+The plan was reviewed before any design work by readers who had no part in it. They worked concrete cases through it by hand from the kit's model cards and ran no simulation, so the THD, noise and threshold figures in the failing cases are estimates. R1 to R11 come from the first reading and S1 to S5 from a second reading of the fixed plan. C1 to C10 come from a reading of the first cut on transistors, whose figures come from the ac bench's own decks and from probe runs in a scratch copy. L1 comes from simulating the drawn core's extraction in place of its schematic. The fix column says what the design now does, which in several rows differs from the plan's fix because the transistors showed the plan's number to be wrong (see the design failure notes).
 
 Status says whether the test or run exists and what it showed in the sign-off run of the datasheet, whether it comes later with its circuit, or whether the case is still open.
 
@@ -172,3 +172,9 @@ Status says whether the test or run exists and what it showed in the sign-off ru
      - VL is regulated at low impedance; the input copies are not lengthened or cascoded yet.
      - The thd row at every corner.
      - thd 1.41 % at tt and 1.72 % at ff_cold, met; 4.14 % at ss_hot and 11.9 % at ff_hot, listed.
+   * - L1
+     - With the drawn core's extraction in place, the whole filter and the core alone leave their working point in a growing oscillation (near 5 MHz in the whole filter). The squarer/divider's local loop has 19 degrees of phase margin on the schematic, and a tenth of the extracted wiring capacitance is enough to start it.
+     - serious
+     - Not fixed. Capacitance on the divider's nodes that settles it slows the signal path until the function row fails; a weaker sink moves the working state; both are in the design failure notes. The whole filter's rows stay on the schematic.
+     - The settle bench of the core's configuration: a 50 nA kick into the divider's input node, whose ringing from 3 to 4 us must stay under a tenth of that in the first microsecond (local_loop_settling).
+     - settle_ratio 0.0013 to 0.0014 on the schematic and 1.15 (tt), 2.21 (ss_cold) and 1.23 (ff_hot) on the extraction, listed.

@@ -24,7 +24,7 @@ The leaf cells (converter, square_root, squarer_divider, capacitor_bank, state_b
 
 ## Results
 
-The figures below come from `signoff run signoff/obetra.toml`, which CI runs on every landing, on the schematics. The core is drawn, but with its extraction in place the filter oscillates near 5 MHz at tt (design failure notes), so the whole filter is still simulated from the schematic, and the model is not built. tt is 1.8 V and 27 C, ss_cold 1.62 V and −40 C, ff_hot 1.98 V and 85 C, ss_hot 1.62 V and 85 C, ff_cold 1.98 V and −40 C. Each bench tunes the filter at its corner first (capacitor code and I0 for 80 kHz, IG0 and IT0 from the beta fitted there). At ss_cold the tune finds no biquad, so that corner gives no value.
+The figures below come from `signoff run signoff/obetra.toml`, which CI runs on every landing, on the schematics. The core is drawn, but with its extraction in place the filter oscillates near 5 MHz at tt, because the squarer/divider's local loop has too little phase margin for the wiring (design failure notes), so the whole filter is still simulated from the schematic, and the model is not built. tt is 1.8 V and 27 C, ss_cold 1.62 V and −40 C, ff_hot 1.98 V and 85 C, ss_hot 1.62 V and 85 C, ff_cold 1.98 V and −40 C. Each bench tunes the filter at its corner first (capacitor code and I0 for 80 kHz, IG0 and IT0 from the beta fitted there). At ss_cold the tune finds no biquad, so that corner gives no value.
 
 | Row | Limit | tt | ss_hot | ff_hot | ff_cold | ss_cold | Status |
 |---|---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The ac bench also prints the supply current of each block from the operating poi
 | vl_regulator | 1.9 uA |
 | total, from the supply source | 111.1 uA |
 
-The drawn core has its own configuration, signoff/state_core.toml (kind analog, tt, ss_cold and ff_hot). Its run passes DRC (0 errors) and LVS (a match), with an area of 51,571 um² (231.5 × 222.7 um), and catches its planted layout fault. Its one row, tuning_ratio, reads 3.90 at tt and 2.45 at ss_cold on the extracted core and has no value at ff_hot, so that run ends SIGNOFF OPEN too.
+The drawn core has its own configuration, signoff/state_core.toml (kind analog, tt, ss_cold and ff_hot). Its run passes DRC (0 errors) and LVS (a match), with an area of 51,571 um² (231.5 × 222.7 um), and catches its planted layout fault. Its two rows are on the extracted core. tuning_ratio (the pole bench) reads 3.90 at tt and 2.45 at ss_cold and has no value at ff_hot. local_loop_settling (the settle bench: a 50 nA kick into the squarer/divider's input node, the ringing from 3 to 4 us over that in the first microsecond, at most 0.1) reads 1.15 at tt, 2.21 at ss_cold and 1.23 at ff_hot, because the core oscillates once its wiring is in place; the same bench gives 0.0013 to 0.0014 on the schematic (`signoff sim signoff/state_core.toml settle --schematic`). So that run ends SIGNOFF OPEN too.
 
 Stretch rows are printed and gate nothing. Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, so the run ends SIGNOFF OPEN, which is not a sign-off.
 

@@ -2,7 +2,7 @@
 
 obetra is a square-root-domain trans-admittance universal biquad for SKY130 at 1.8 V. A voltage between VIN and VREF gives five output currents, low-pass, band-pass, high-pass, notch and all-pass, each with a trans-admittance of g0 = 5 uS in its pass band. f0 is set by the control current I0 and a two-bit capacitor code, Q by the ratio of I05 to I06, and g0 by IG0.
 
-This is a first cut on transistors. It meets every row at the typical corner and finds its working state at ss_hot, ff_hot and ff_cold, with rows still missed there; at ss_cold the tune finds no biquad. The core is drawn, but with its extraction in place the filter oscillates near 5 MHz, so every figure here is from the schematic. The results table in the README holds every row of the specification with the run that made it, and `signoff/pending` lists what is not met or not built. The model is not built.
+This is a first cut on transistors. It meets every row at the typical corner and finds its working state at ss_hot, ff_hot and ff_cold, with rows still missed there; at ss_cold the tune finds no biquad. The core is drawn, but with its extraction in place the filter oscillates near 5 MHz (the squarer/divider's local loop, design failure notes), so every figure here is from the schematic. The results table in the README holds every row of the specification with the run that made it, and `signoff/pending` lists what is not met or not built. The model is not built.
 
 ## Pins
 

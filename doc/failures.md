@@ -102,11 +102,26 @@ An injector that draws nothing in operation was built and tried: the 1.5·I0 rea
 
 ## The drawn core makes the filter oscillate
 
-With the extraction of the drawn core in place of its schematic, the startup bench at tt ended with C1 at 1.00 V (the start-up branch in the design) or 0.90 V (the switched injector above) against the 1.13 V working level. With the switched injector, which the runs below used, a transient started from the ac bench's own operating point left it within 1 us: a growing oscillation near 5 MHz on the squarer/dividers' input nodes, the square roots' sink gates and the dividers' source nodes, settling into a limit cycle in which the dividers' inputs swing from rail to rail. The working point that the ac bench linearises is therefore not a stable one on the extracted core, so its AC figures there mean nothing.
+With the extraction of the drawn core in place of its schematic, the startup bench at tt ended with C1 at 1.00 V against the 1.13 V working level, and a transient started from the ac bench's own operating point left it within 1 us: a growing oscillation near 5 MHz on the squarer/dividers' input and output nodes, the square roots' source nodes and the dividers' source nodes, ending in a limit cycle in which the dividers' inputs swing from rail to rail. The working point that the ac bench linearises is therefore not a stable one on the extracted core, so its AC figures there mean nothing.
 
-- Dropping the extraction's wiring capacitances made the same deck settle at the working point. The layout routes every net on metal3 tracks at 0.8 um pitch to a metal4 spine right of the whole cell, which leaves 100 to 175 fF on most inner nets (PU 175 fF, the gain root's N2 175 fF, its source node 139 fF).
-- On the schematic, 40 fF on the gain square_root's floating source node of each state was enough to start the oscillation, and 30 fF on each inner net of the core as well; 40 fF on any other single inner net was not. More capacitance on that root's sink gate (0.4 and 1 pF), on the squarer/divider's sink gate and input node (up to 1 pF) or on the state nodes (1 and 3 pF) did not stop it.
-- So the local loops have too little phase margin for any layout, and the loop that sets it runs through the gain root's source node. Until it is compensated and the routing shortened, the filter's benches simulate the core's schematic; `-D core_layout=build/layout/state_core.gds` runs them on the extraction.
+The core alone shows the same. The settle bench of the core's configuration (benches/settle.sp: the core at I0 = 1 uA with its state node held at DC through 1 GH, a 50 nA, 0.1 us kick into the divider's input node) rings down more than 700-fold from the first microsecond to the fourth on the schematic at its three corners (settle_ratio 0.0013 to 0.0014), and grows into a limit cycle of 0.5 to 1.2 V on the extraction (settle_ratio 1.15 at tt, 2.21 at ss_cold, 1.23 at ff_hot, from signoff run signoff/state_core.toml; the row is local_loop_settling).
+
+What was run to find the loop, in a scratch copy at tt:
+
+- Each local loop was opened at its sink's gate (1 GH in series, the drive through 1 F) in the core alone, the state node held by 1 uF for the divider's. On the schematic (the divider's with the roots' 0.5 pF below), the gain root's loop crossed 0 dB at 24 MHz with 4 degrees of phase margin, the loss root's at 22 MHz with 25 and the squarer/divider's at 13 MHz with 19. On the extraction the two roots had 38 and 44 degrees, because the wiring loads their sinks' gates, but the divider's phase fell through -180 degrees near 3 MHz with 25 dB of loop gain left.
+- Every wiring capacitance of the extraction scaled by one factor: the core alone still oscillates at a tenth of them and settles at three hundredths. No single net's wiring starts it: leaving out the wiring of any one of 16 inner nets left the oscillation.
+- The divider's loop runs through two paths from its source node PU to its sink's gate X: directly through its M2 pair, and through the divisor diodes, M4, the W = 4, L = 4 PMOS mirror and the input node. The mirror path carries about twice the direct path's gain (M4 pair 13 uS against the M2 pair's 6.8 uS at tt) and has the slow poles, and the sink's 24 uS against the 6.8 uS at PU puts the source node's pole close to the crossover once the wiring loads PU. This reading is an estimate from the operating point; the runs below did not single out one pole.
+
+Fixes tried on the extraction (each with the settle bench or the whole filter's transient, then the ac bench at tt on the schematic for what it costs):
+
+- Dominant pole on the roots' sink gates, 0.5 to 5 pF in all. The roots' margins rose (0.5 pF gives 44 and 49 degrees on the schematic) and the ac bench's figures at the four working corners hardly moved (tt q 0.90, 5 outputs), but it does not stop the oscillation, which is the divider's. On the schematic the whole filter's startup bench at tt then ended in a limit cycle after the supply ramp, 40 to 70 mV on the state nodes near 14 MHz with 0.5 pF (the sign-off run of that copy) and near 6.6 MHz with 1 pF, where 0.1 pF settles; so CN stays at 0.1 pF, and the roots keep their 4 and 25 degrees on the schematic.
+- Capacitance on the divider's sink gate (up to 3 pF), its output node (0.2 to 10 pF), its divisor node PED (0.2 to 1 pF), its mirror gate (0.5 to 1 pF) and its input node (0.5 to 1.9 pF), alone and in pairs. A pair that settles on the extraction (2 pF on X with 0.5 pF on the output, or 1 pF on PED) slows the divider, which is in the signal path: at tt only 1 of 5 outputs passed (q 0.95 to 1.21), and with 1 pF on PED ss_hot lost its biquad.
+- Miller capacitors of 0.2 and 0.5 pF from each sink's gate to its source node: the oscillation grew faster.
+- A weaker divider sink (W = 0.5 at L = 2 or 4, W = 0.42 at L = 6, or 40 to 150 kOhm of source degeneration) rings down only where the core's working state has moved: 1.46 and 1.48 V at L = 4 and 6, 1.45 V with 40 kOhm. The sink's gate rises (1.18 V with 40 kOhm) and the input node sits a blocking-diode drop above it, which leaves its PMOS feed little room (not traced further). At W = 0.5, L = 2 it still oscillates.
+- The divider's six W = 4, L = 4 PMOS at W/L of 4/2, 2/2, 2/1 and 1/1 in the extraction, its wiring kept, for a faster mirror: still oscillates (settle_ratio 1.12 to 1.19).
+- A resistor of 50 to 200 kOhm from PU to VL, to lift the source node's pole: a dead state near 0.84 V appears, and the working state still oscillates.
+
+So the divider's loop has too little phase margin for any wiring (19 degrees on the schematic), and no added capacitance fixes it without slowing the signal path. It needs a new loop arrangement, with a direct path that dominates or more current where the power row leaves none, or wiring under a few hundredths of today's. Until then the filter's benches simulate the core's schematic, `-D core_layout=build/layout/state_core.gds` runs them on the extraction, and local_loop_settling is listed unmet.
 
 ## Attempts at the corners
 
