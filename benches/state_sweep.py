@@ -68,7 +68,7 @@ def loss_slope_min(voltage, current):
 def fitted_point(sim):
     beta_u, _ = bench.fit_beta(sim, bench.UNIT)
     beta_c, _ = bench.fit_beta(sim, bench.CONVERTER)
-    return tune.typical(tune.tune(*bench.targets(), beta_u, beta_c, bench.capacitances(sim)))
+    return tune.tune(*bench.targets(), beta_u, beta_c, bench.capacitances(sim))
 
 
 def operating_point(sim):

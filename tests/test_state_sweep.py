@@ -94,3 +94,20 @@ def test_bad_curve_fails(voltage, current):
         crossings(voltage, current)
     with pytest.raises(CurveError):
         loss_slope_min(voltage, current)
+
+
+# FALLBACK TUNE
+# Where the AC-corrected tune finds no biquad, the sweep runs at the point fitted from beta alone. That
+# path once called a tune function that no longer existed and crashed at slow_cold in make crossings.
+def test_fitted_point_uses_the_tune(monkeypatch):
+    import state_sweep
+
+    betas = {state_sweep.bench.UNIT: (20e-6, None), state_sweep.bench.CONVERTER: (35e-6, None)}
+    monkeypatch.setattr(state_sweep.bench, "fit_beta", lambda sim, size: betas[size])
+    capacitances = {code: (5 + int(code, 2)) * 1e-12 for code in state_sweep.tune.CODES}
+    monkeypatch.setattr(state_sweep.bench, "capacitances", lambda sim: capacitances)
+    monkeypatch.setattr(state_sweep.bench, "targets", lambda: ("80k", "1", "5u"))
+    point = state_sweep.fitted_point(None)
+    assert point.beta_u == 20e-6
+    assert point.f0 == 80e3
+    assert point.ig0 == pytest.approx((5e-6) ** 2 / 20e-6)

@@ -17,72 +17,114 @@ A failed run is given with the line that says why. Where a figure has a row in t
 
 | Figure | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high | Row in the signoff configuration |
 |---|---|---|---|---|---|
-| i0_ua |  | 1.136 | 1.108 | 1.084 |  |
-| f0_khz |  | 78.13 | 79.68 | 79.37 |  |
-| q |  | 0.9283 | 0.9029 | 0.9337 | q: at least 0.8, at most 1.25 |
-| g0_us |  | 5.474 | 5.135 | 6.458 | g0: at least 3.5, at most 6.5 |
-| bp_peak |  | 5.393 | 4.588 | 6.193 |  |
-| outputs_ok |  | 5 | 5 | 4 | function: at least 5 |
+| headroom_mv |  | -17.54 | 54.76 | 45.45 | headroom: at least 50 |
+| supply_ua_bias_mirror |  | 6.692 | 6.671 | 6.889 |  |
+| supply_ua_controls |  | 5.976 | 5.997 | 6.068 |  |
+| supply_ua_converter |  | 3.626 | 3.37 | 2.866 |  |
+| supply_ua_input_root1 |  | 2.976 | 2.597 | 2.379 |  |
+| supply_ua_input_root2 |  | 2.976 | 2.597 | 2.379 |  |
+| supply_ua_output_mirror |  | 20.32 | 21.08 | 23.25 |  |
+| supply_ua_q_feedback |  | 5.648 | 5.227 | 5.808 |  |
+| supply_ua_signal_mirror |  | 9.908 | 10.01 | 11.06 |  |
+| supply_ua_state1 |  | 25.73 | 27.85 | 29.79 |  |
+| supply_ua_state2 |  | 22.67 | 25.79 | 25.77 |  |
+| supply_ua_vl_regulator |  | 1.612 | 2.133 | 1.787 |  |
+| supply_ua_total |  | 108.1 | 113.3 | 118.1 |  |
+| i0_ua |  | 1.099 | 1.113 | 1.088 |  |
+| f0_khz |  | 78.4 | 79.7 | 79.44 |  |
+| q |  | 0.9062 | 0.8866 | 0.8999 | q: at least 0.8, at most 1.25 |
+| g0_us |  | 5.871 | 5.283 | 5.971 | g0: at least 3.5, at most 6.5 |
+| bp_peak |  | 5.648 | 4.66 | 5.557 |  |
+| outputs_ok |  | 5 | 4 | 4 | function: at least 5 |
 | run | failed: the command of bench ac exited with 1: ac: no biquad in the AC response: the band-pass peak is at the edge of the sweep (100 Hz); see build/crossings/ac.slow_cold/spec/ac/slow_cold/command.log |  |  |  | |
+
+ac at slow_cold:
+
+- headroom_uncorrected is least in xdut.xs1.xdivider.xm4a: vds 0.2283 V against vdsat 0.3360 V, -107.6 mV, of 249 devices held to saturation
+- headroom_uncorrected leaves out 12 as capacitor switch: xdut.xs1.xcap.xm1 xdut.xs1.xcap.xm2 xdut.xs1.xcap.xm3 xdut.xs1.xcap.xm4 xdut.xs1.xcap.xm5 xdut.xs1.xcap.xm6 xdut.xs2.xcap.xm1 xdut.xs2.xcap.xm2 xdut.xs2.xcap.xm3 xdut.xs2.xcap.xm4 xdut.xs2.xcap.xm5 xdut.xs2.xcap.xm6
+- headroom_uncorrected leaves out 79 as diode: xdut.xbm.xn01 xdut.xbm.xp01 xdut.xbm.xp02 xdut.xbm.xn51 xdut.xbm.xp51 xdut.xbm.xn61 xdut.xbm.xn62 xdut.xbm.xp61 xdut.xbm.xp62 xdut.xbm.xmy1 xdut.xbm.xmy2 xdut.xbm.xng1 xdut.xbm.xng2 xdut.xbm.xng3 xdut.xbm.xng4 xdut.xbm.xpg1 xdut.xbm.xpg2 xdut.xbm.xnt1 xdut.xbm.xnt2 xdut.xbm.xpt1 xdut.xbm.xpt2 xdut.xvl.xnr xdut.xvl.xpb xdut.xvl.xnm1 xdut.xcv.xpa xdut.xcv.xpb xdut.xcv.xup xdut.xcv.xum xdut.xrp.xm3 xdut.xrp.xp4 xdut.xrm.xm3 xdut.xrm.xp4 xdut.xs1.xdivider.xpd xdut.xs1.xdivider.xm3a xdut.xs1.xdivider.xm3b xdut.xs1.xdivider.xmd xdut.xs1.xdivider.xp4 xdut.xs1.xdivider.xmo xdut.xs1.xgain.xm3 xdut.xs1.xgain.xp4 xdut.xs1.xloss.xm3 xdut.xs1.xloss.xp4 xdut.xs1.xbias.xnu1 xdut.xs1.xbias.xn1 xdut.xs2.xdivider.xpd xdut.xs2.xdivider.xm3a xdut.xs2.xdivider.xm3b xdut.xs2.xdivider.xmd xdut.xs2.xdivider.xp4 xdut.xs2.xdivider.xmo xdut.xs2.xgain.xm3 xdut.xs2.xgain.xp4 xdut.xs2.xloss.xm3 xdut.xs2.xloss.xp4 xdut.xs2.xbias.xnu1 xdut.xs2.xbias.xn1 xdut.xq.xdivider.xpd xdut.xq.xdivider.xm3a xdut.xq.xdivider.xm3b xdut.xq.xdivider.xmd xdut.xq.xdivider.xp4 xdut.xq.xdivider.xmo xdut.xq.xroot.xm3 xdut.xq.xroot.xp4 xdut.xsm.xdp1 xdut.xsm.xdp2 xdut.xsm.xpkp xdut.xsm.xdm1 xdut.xsm.xdm2 xdut.xsm.xnk xdut.xsm.xpk xdut.xsm.xnf xdut.xsm.xpf xdut.xsm.xns xdut.xsm.xpx1 xdut.xsm.xpx2 xdut.xsm.xpj xdut.xsm.xpb xdut.xsm.xnb
+- headroom_uncorrected leaves out 2 as start-up shunt: xdut.xs1.xbias.xnu2 xdut.xs2.xbias.xnu2
+
+ac at fast_hot_low:
+
+- headroom is least in xdut.xs2.xgain.xms: vds 0.2478 V against vdsat 0.2654 V, -17.5 mV, of 249 devices held to saturation
+- headroom leaves out 12 as capacitor switch: xdut.xs1.xcap.xm1 xdut.xs1.xcap.xm2 xdut.xs1.xcap.xm3 xdut.xs1.xcap.xm4 xdut.xs1.xcap.xm5 xdut.xs1.xcap.xm6 xdut.xs2.xcap.xm1 xdut.xs2.xcap.xm2 xdut.xs2.xcap.xm3 xdut.xs2.xcap.xm4 xdut.xs2.xcap.xm5 xdut.xs2.xcap.xm6
+- headroom leaves out 79 as diode: xdut.xbm.xn01 xdut.xbm.xp01 xdut.xbm.xp02 xdut.xbm.xn51 xdut.xbm.xp51 xdut.xbm.xn61 xdut.xbm.xn62 xdut.xbm.xp61 xdut.xbm.xp62 xdut.xbm.xmy1 xdut.xbm.xmy2 xdut.xbm.xng1 xdut.xbm.xng2 xdut.xbm.xng3 xdut.xbm.xng4 xdut.xbm.xpg1 xdut.xbm.xpg2 xdut.xbm.xnt1 xdut.xbm.xnt2 xdut.xbm.xpt1 xdut.xbm.xpt2 xdut.xvl.xnr xdut.xvl.xpb xdut.xvl.xnm1 xdut.xcv.xpa xdut.xcv.xpb xdut.xcv.xup xdut.xcv.xum xdut.xrp.xm3 xdut.xrp.xp4 xdut.xrm.xm3 xdut.xrm.xp4 xdut.xs1.xdivider.xpd xdut.xs1.xdivider.xm3a xdut.xs1.xdivider.xm3b xdut.xs1.xdivider.xmd xdut.xs1.xdivider.xp4 xdut.xs1.xdivider.xmo xdut.xs1.xgain.xm3 xdut.xs1.xgain.xp4 xdut.xs1.xloss.xm3 xdut.xs1.xloss.xp4 xdut.xs1.xbias.xnu1 xdut.xs1.xbias.xn1 xdut.xs2.xdivider.xpd xdut.xs2.xdivider.xm3a xdut.xs2.xdivider.xm3b xdut.xs2.xdivider.xmd xdut.xs2.xdivider.xp4 xdut.xs2.xdivider.xmo xdut.xs2.xgain.xm3 xdut.xs2.xgain.xp4 xdut.xs2.xloss.xm3 xdut.xs2.xloss.xp4 xdut.xs2.xbias.xnu1 xdut.xs2.xbias.xn1 xdut.xq.xdivider.xpd xdut.xq.xdivider.xm3a xdut.xq.xdivider.xm3b xdut.xq.xdivider.xmd xdut.xq.xdivider.xp4 xdut.xq.xdivider.xmo xdut.xq.xroot.xm3 xdut.xq.xroot.xp4 xdut.xsm.xdp1 xdut.xsm.xdp2 xdut.xsm.xpkp xdut.xsm.xdm1 xdut.xsm.xdm2 xdut.xsm.xnk xdut.xsm.xpk xdut.xsm.xnf xdut.xsm.xpf xdut.xsm.xns xdut.xsm.xpx1 xdut.xsm.xpx2 xdut.xsm.xpj xdut.xsm.xpb xdut.xsm.xnb
+- headroom leaves out 2 as start-up shunt: xdut.xs1.xbias.xnu2 xdut.xs2.xbias.xnu2
+- supply by block adds up to 108.1285 uA against 108.1286 uA from the source
+
+ac at ss_passives_low:
+
+- headroom is least in xdut.xrm.xm1h: vds 0.2568 V against vdsat 0.2020 V, 54.8 mV, of 249 devices held to saturation
+- headroom leaves out 12 as capacitor switch: xdut.xs1.xcap.xm1 xdut.xs1.xcap.xm2 xdut.xs1.xcap.xm3 xdut.xs1.xcap.xm4 xdut.xs1.xcap.xm5 xdut.xs1.xcap.xm6 xdut.xs2.xcap.xm1 xdut.xs2.xcap.xm2 xdut.xs2.xcap.xm3 xdut.xs2.xcap.xm4 xdut.xs2.xcap.xm5 xdut.xs2.xcap.xm6
+- headroom leaves out 79 as diode: xdut.xbm.xn01 xdut.xbm.xp01 xdut.xbm.xp02 xdut.xbm.xn51 xdut.xbm.xp51 xdut.xbm.xn61 xdut.xbm.xn62 xdut.xbm.xp61 xdut.xbm.xp62 xdut.xbm.xmy1 xdut.xbm.xmy2 xdut.xbm.xng1 xdut.xbm.xng2 xdut.xbm.xng3 xdut.xbm.xng4 xdut.xbm.xpg1 xdut.xbm.xpg2 xdut.xbm.xnt1 xdut.xbm.xnt2 xdut.xbm.xpt1 xdut.xbm.xpt2 xdut.xvl.xnr xdut.xvl.xpb xdut.xvl.xnm1 xdut.xcv.xpa xdut.xcv.xpb xdut.xcv.xup xdut.xcv.xum xdut.xrp.xm3 xdut.xrp.xp4 xdut.xrm.xm3 xdut.xrm.xp4 xdut.xs1.xdivider.xpd xdut.xs1.xdivider.xm3a xdut.xs1.xdivider.xm3b xdut.xs1.xdivider.xmd xdut.xs1.xdivider.xp4 xdut.xs1.xdivider.xmo xdut.xs1.xgain.xm3 xdut.xs1.xgain.xp4 xdut.xs1.xloss.xm3 xdut.xs1.xloss.xp4 xdut.xs1.xbias.xnu1 xdut.xs1.xbias.xn1 xdut.xs2.xdivider.xpd xdut.xs2.xdivider.xm3a xdut.xs2.xdivider.xm3b xdut.xs2.xdivider.xmd xdut.xs2.xdivider.xp4 xdut.xs2.xdivider.xmo xdut.xs2.xgain.xm3 xdut.xs2.xgain.xp4 xdut.xs2.xloss.xm3 xdut.xs2.xloss.xp4 xdut.xs2.xbias.xnu1 xdut.xs2.xbias.xn1 xdut.xq.xdivider.xpd xdut.xq.xdivider.xm3a xdut.xq.xdivider.xm3b xdut.xq.xdivider.xmd xdut.xq.xdivider.xp4 xdut.xq.xdivider.xmo xdut.xq.xroot.xm3 xdut.xq.xroot.xp4 xdut.xsm.xdp1 xdut.xsm.xdp2 xdut.xsm.xpkp xdut.xsm.xdm1 xdut.xsm.xdm2 xdut.xsm.xnk xdut.xsm.xpk xdut.xsm.xnf xdut.xsm.xpf xdut.xsm.xns xdut.xsm.xpx1 xdut.xsm.xpx2 xdut.xsm.xpj xdut.xsm.xpb xdut.xsm.xnb
+- headroom leaves out 2 as start-up shunt: xdut.xs1.xbias.xnu2 xdut.xs2.xbias.xnu2
+- supply by block adds up to 113.3173 uA against 113.3174 uA from the source
+- hp at 19.9 kHz: 0.529 uS -30 deg, ideal 0.337 uS -17 deg, MISS
 
 ac at ff_passives_high:
 
-- notch at 79.4 kHz: 0.983 uS -137 deg, ideal 0.000 uS 0 deg, MISS
+- headroom is least in xdut.xs2.xgain.xms: vds 0.2770 V against vdsat 0.2316 V, 45.5 mV, of 249 devices held to saturation
+- headroom leaves out 12 as capacitor switch: xdut.xs1.xcap.xm1 xdut.xs1.xcap.xm2 xdut.xs1.xcap.xm3 xdut.xs1.xcap.xm4 xdut.xs1.xcap.xm5 xdut.xs1.xcap.xm6 xdut.xs2.xcap.xm1 xdut.xs2.xcap.xm2 xdut.xs2.xcap.xm3 xdut.xs2.xcap.xm4 xdut.xs2.xcap.xm5 xdut.xs2.xcap.xm6
+- headroom leaves out 79 as diode: xdut.xbm.xn01 xdut.xbm.xp01 xdut.xbm.xp02 xdut.xbm.xn51 xdut.xbm.xp51 xdut.xbm.xn61 xdut.xbm.xn62 xdut.xbm.xp61 xdut.xbm.xp62 xdut.xbm.xmy1 xdut.xbm.xmy2 xdut.xbm.xng1 xdut.xbm.xng2 xdut.xbm.xng3 xdut.xbm.xng4 xdut.xbm.xpg1 xdut.xbm.xpg2 xdut.xbm.xnt1 xdut.xbm.xnt2 xdut.xbm.xpt1 xdut.xbm.xpt2 xdut.xvl.xnr xdut.xvl.xpb xdut.xvl.xnm1 xdut.xcv.xpa xdut.xcv.xpb xdut.xcv.xup xdut.xcv.xum xdut.xrp.xm3 xdut.xrp.xp4 xdut.xrm.xm3 xdut.xrm.xp4 xdut.xs1.xdivider.xpd xdut.xs1.xdivider.xm3a xdut.xs1.xdivider.xm3b xdut.xs1.xdivider.xmd xdut.xs1.xdivider.xp4 xdut.xs1.xdivider.xmo xdut.xs1.xgain.xm3 xdut.xs1.xgain.xp4 xdut.xs1.xloss.xm3 xdut.xs1.xloss.xp4 xdut.xs1.xbias.xnu1 xdut.xs1.xbias.xn1 xdut.xs2.xdivider.xpd xdut.xs2.xdivider.xm3a xdut.xs2.xdivider.xm3b xdut.xs2.xdivider.xmd xdut.xs2.xdivider.xp4 xdut.xs2.xdivider.xmo xdut.xs2.xgain.xm3 xdut.xs2.xgain.xp4 xdut.xs2.xloss.xm3 xdut.xs2.xloss.xp4 xdut.xs2.xbias.xnu1 xdut.xs2.xbias.xn1 xdut.xq.xdivider.xpd xdut.xq.xdivider.xm3a xdut.xq.xdivider.xm3b xdut.xq.xdivider.xmd xdut.xq.xdivider.xp4 xdut.xq.xdivider.xmo xdut.xq.xroot.xm3 xdut.xq.xroot.xp4 xdut.xsm.xdp1 xdut.xsm.xdp2 xdut.xsm.xpkp xdut.xsm.xdm1 xdut.xsm.xdm2 xdut.xsm.xnk xdut.xsm.xpk xdut.xsm.xnf xdut.xsm.xpf xdut.xsm.xns xdut.xsm.xpx1 xdut.xsm.xpx2 xdut.xsm.xpj xdut.xsm.xpb xdut.xsm.xnb
+- headroom leaves out 2 as start-up shunt: xdut.xs1.xbias.xnu2 xdut.xs2.xbias.xnu2
+- supply by block adds up to 118.0503 uA against 118.0504 uA from the source
+- notch at 79.4 kHz: 0.598 uS -125 deg, ideal 0.000 uS 0 deg, MISS
 
 ## state_sweep
 
 | Figure | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high | Row in the signoff configuration |
 |---|---|---|---|---|---|
-| tuned | 1 | 1 | 1 | 1 |  |
-| i0_ua | 0.986 | 1.136 | 1.108 | 1.084 |  |
+| tuned | 0 | 1 | 1 | 1 |  |
+| i0_ua | 0.829 | 1.099 | 1.113 | 1.088 |  |
 | crossings_c1 | 3 | 3 | 3 | 1 | state_crossings_c1: at least 1, at most 1 |
 | stable_c1 | 2 | 2 | 2 | 1 |  |
-| loss_slope_min_c1 | -125.1 | -62.44 | -93.59 | -100.2 |  |
-| crossings_c2 | 3 | 3 | 1 | 1 | state_crossings_c2: at least 1, at most 1 |
-| stable_c2 | 2 | 2 | 1 | 1 |  |
-| loss_slope_min_c2 | -524 | -59.76 | -76.24 | -78.73 |  |
+| loss_slope_min_c1 | -94.75 | -56.96 | -107.4 | -103.7 |  |
+| crossings_c2 | 5 | 1 | 1 | 1 | state_crossings_c2: at least 1, at most 1 |
+| stable_c2 | 3 | 1 | 1 | 1 |  |
+| loss_slope_min_c2 | -484.1 | -9.183 | -74.2 | -84.6 |  |
 
 state_sweep at slow_cold:
 
 - capacitor code 10
-- c1 crosses zero at 0.655 V, stable, the other state at 1.214 V
-- c1 crosses zero at 0.703 V, unstable, the other state at 1.215 V
-- c1 crosses zero at 1.192 V, stable, the other state at 1.110 V
-- c1 net current in: 1.877 uA at 0 V, -2.399 uA at 1.620 V
-- c2 crosses zero at 1.187 V, stable, the other state at 0.533 V
-- c2 crosses zero at 1.204 V, unstable, the other state at 1.202 V
-- c2 crosses zero at 1.213 V, stable, the other state at 1.204 V
-- c2 net current in: 9.34 uA at 0 V, -2.402 uA at 1.620 V
+- c1 crosses zero at 0.675 V, stable, the other state at 1.217 V
+- c1 crosses zero at 0.752 V, unstable, the other state at 1.217 V
+- c1 crosses zero at 1.200 V, stable, the other state at 1.203 V
+- c1 net current in: 1.662 uA at 0 V, -2.031 uA at 1.620 V
+- c2 crosses zero at 1.092 V, stable, the other state at 1.109 V
+- c2 crosses zero at 1.108 V, unstable, the other state at 1.126 V
+- c2 crosses zero at 1.151 V, stable, the other state at 1.101 V
+- c2 crosses zero at 1.169 V, unstable, the other state at 1.141 V
+- c2 crosses zero at 1.196 V, stable, the other state at 0.963 V
+- c2 net current in: 9.131 uA at 0 V, -2.035 uA at 1.620 V
 
 state_sweep at fast_hot_low:
 
 - capacitor code 01
-- c1 crosses zero at 0.768 V, stable, the other state at 1.142 V
-- c1 crosses zero at 0.852 V, unstable, the other state at 1.143 V
-- c1 crosses zero at 1.063 V, stable, the other state at 1.018 V
-- c1 net current in: 3.291 uA at 0 V, -2.595 uA at 1.620 V
-- c2 crosses zero at 1.030 V, stable, the other state at 1.062 V
-- c2 crosses zero at 1.106 V, unstable, the other state at 0.909 V
-- c2 crosses zero at 1.142 V, stable, the other state at 0.768 V
-- c2 net current in: 13.48 uA at 0 V, -2.641 uA at 1.620 V
+- c1 crosses zero at 0.772 V, stable, the other state at 1.125 V
+- c1 crosses zero at 0.834 V, unstable, the other state at 1.126 V
+- c1 crosses zero at 1.039 V, stable, the other state at 1.007 V
+- c1 net current in: 3.34 uA at 0 V, -2.429 uA at 1.620 V
+- c2 crosses zero at 1.010 V, stable, the other state at 1.039 V
+- c2 net current in: 12.29 uA at 0 V, -2.475 uA at 1.620 V
 
 state_sweep at ss_passives_low:
 
 - capacitor code 10
-- c1 crosses zero at 0.831 V, stable, the other state at 1.286 V
-- c1 crosses zero at 0.983 V, unstable, the other state at 1.286 V
-- c1 crosses zero at 1.204 V, stable, the other state at 1.169 V
-- c1 net current in: 2.187 uA at 0 V, -2.513 uA at 1.800 V
-- c2 crosses zero at 1.184 V, stable, the other state at 1.203 V
-- c2 net current in: 9.596 uA at 0 V, -2.518 uA at 1.800 V
+- c1 crosses zero at 0.840 V, stable, the other state at 1.278 V
+- c1 crosses zero at 0.975 V, unstable, the other state at 1.278 V
+- c1 crosses zero at 1.189 V, stable, the other state at 1.170 V
+- c1 net current in: 2.226 uA at 0 V, -2.467 uA at 1.800 V
+- c2 crosses zero at 1.173 V, stable, the other state at 1.189 V
+- c2 net current in: 9.146 uA at 0 V, -2.472 uA at 1.800 V
 
 state_sweep at ff_passives_high:
 
 - capacitor code 01
-- c1 crosses zero at 1.077 V, stable, the other state at 1.032 V
-- c1 net current in: 4.03 uA at 0 V, -2.281 uA at 1.800 V
-- c2 crosses zero at 1.044 V, stable, the other state at 1.079 V
-- c2 net current in: 9.788 uA at 0 V, -2.297 uA at 1.800 V
+- c1 crosses zero at 1.085 V, stable, the other state at 1.045 V
+- c1 net current in: 3.918 uA at 0 V, -2.245 uA at 1.800 V
+- c2 crosses zero at 1.055 V, stable, the other state at 1.086 V
+- c2 net current in: 9.569 uA at 0 V, -2.261 uA at 1.800 V
 
 ## vl_loop
 
@@ -101,31 +143,36 @@ state_sweep at ff_passives_high:
 
 | Figure | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high | Row in the signoff configuration |
 |---|---|---|---|---|---|
-| vov_ma_min_v | 0.09222 | 0.1599 | 0.1362 | 0.1215 |  |
-| vov_ma_max_v | 0.2452 | 0.3122 | 0.2888 | 0.2737 |  |
-| vov_ma_min_v_200 | 0.05387 | 0.125 | 0.1005 | 0.08509 |  |
-| vov_ma_max_v_200 | 0.2594 | 0.3283 | 0.3042 | 0.2881 |  |
-| vov_mb_min_v | 0.09544 | 0.1623 | 0.139 | 0.1239 |  |
-| vov_mb_max_v | 0.242 | 0.3097 | 0.286 | 0.2713 |  |
-| vov_mb_min_v_200 | 0.05965 | 0.1285 | 0.1044 | 0.08837 |  |
-| vov_mb_max_v_200 | 0.2536 | 0.3248 | 0.3002 | 0.2849 |  |
-| headroom_min_v | 0.08875 | 0.1859 | 0.1303 | 0.1924 |  |
-| ik_linearity_pct | 0.1016 | 0.04355 | 0.06507 | 0.03206 |  |
-| ik_linearity_pct_75 | 0.04055 | 0.01955 | 0.02954 | 0.01269 |  |
-| g0_internal_us | 1.345 | 1.162 | 1.266 | 1.329 |  |
-| g0_pin_us | 5.379 | 4.65 | 5.065 | 5.317 |  |
-| vl_v | 0.4024 | 0.363 | 0.4264 | 0.3761 |  |
-| window_ok | 0 | 1 | 1 | 1 |  |
+| vov_ma_min_v | 0.06183 | 0.1808 | 0.1477 | 0.1114 |  |
+| vov_ma_max_v | 0.2144 | 0.3334 | 0.3006 | 0.2635 |  |
+| vov_ma_min_v_200 | 0.0211 | 0.1469 | 0.1125 | 0.07432 |  |
+| vov_ma_max_v_200 | 0.2255 | 0.3506 | 0.3165 | 0.2773 |  |
+| vov_mb_min_v | 0.06459 | 0.1835 | 0.1507 | 0.1137 |  |
+| vov_mb_max_v | 0.2117 | 0.3306 | 0.2975 | 0.2612 |  |
+| vov_mb_min_v_200 | 0.02567 | 0.1508 | 0.1168 | 0.07752 |  |
+| vov_mb_max_v_200 | 0.2209 | 0.3467 | 0.3123 | 0.2741 |  |
+| headroom_min_v | 0.1139 | 0.1565 | 0.1141 | 0.2065 |  |
+| ik_linearity_pct | 0.06144 | 0.05902 | 0.05929 | 0.02859 |  |
+| ik_linearity_pct_75 | 0.04171 | 0.02198 | 0.02956 | 0.01299 |  |
+| g0_internal_us | 1.118 | 1.274 | 1.351 | 1.263 |  |
+| g0_pin_us | 4.473 | 5.095 | 5.405 | 5.05 |  |
+| vl_v | 0.4023 | 0.3633 | 0.4264 | 0.376 |  |
+| window_ok | 0 | 0 | 1 | 0 |  |
+| beta_u_ua | 21.18 | 13.59 | 14.46 | 17.22 |  |
+| ig0_ua | 1.18 | 1.839 | 1.729 | 1.452 |  |
+| it0_ua | 2.863 | 1.838 | 1.955 | 2.328 |  |
 
 converter at slow_cold:
 
 - smallest headroom in XMA
-- window miss: vov_ma_min_v = 0.092 V is below 0.12 V
-- window miss: vov_mb_min_v = 0.095 V is below 0.12 V
+- window miss: vov_ma_min_v = 0.062 V is below 0.12 V
+- window miss: vov_mb_min_v = 0.065 V is below 0.12 V
 
 converter at fast_hot_low:
 
 - smallest headroom in XT1
+- window miss: vov_ma_max_v = 0.333 V is above 0.33 V
+- window miss: vov_mb_max_v = 0.331 V is above 0.33 V
 
 converter at ss_passives_low:
 
@@ -134,9 +181,37 @@ converter at ss_passives_low:
 converter at ff_passives_high:
 
 - smallest headroom in XT1
+- window miss: vov_ma_min_v = 0.111 V is below 0.12 V
+- window miss: vov_mb_min_v = 0.114 V is below 0.12 V
 
 ## pole
 
 | Figure | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high | Row in the signoff configuration |
 |---|---|---|---|---|---|
-| run | not run: benches/pole.sp does not exist yet | not run: benches/pole.sp does not exist yet | not run: benches/pole.sp does not exist yet | not run: benches/pole.sp does not exist yet | |
+| state_low | 1.538 |  | 1.3832 | 1.5597 |  |
+| state_high | 1.5528 |  | 1.3258 | 1.3616 |  |
+| pole_khz_low_00 | 32.326 |  | 42.408 | 29.542 |  |
+| pole_khz_high_00 | 78.897 |  | 151.25 | 130.01 |  |
+| span_00 | 2.4407 |  | 3.5664 | 4.401 |  |
+| pole_khz_low_01 | 24.414 |  | 31.978 | 22.249 |  |
+| pole_khz_high_01 | 60.111 |  | 114.19 | 97.878 |  |
+| span_01 | 2.4621 |  | 3.571 | 4.3992 |  |
+| pole_khz_low_10 | 19.611 |  | 25.682 | 17.85 |  |
+| pole_khz_high_10 | 48.535 |  | 91.802 | 78.506 |  |
+| span_10 | 2.4749 |  | 3.5745 | 4.3981 |  |
+| pole_khz_low_11 | 16.395 |  | 21.46 | 14.916 |  |
+| pole_khz_high_11 | 40.7 |  | 76.757 | 65.587 |  |
+| span_11 | 2.4826 |  | 3.5767 | 4.3971 |  |
+| f_ratio | 2.4407 |  | 3.5664 | 4.3971 |  |
+| run |  | failed: ngspice: Error: pole: the state current is 4.5264 of its input at the low end of the I0 range; see build/crossings/pole.fast_hot_low/spec/pole/fast_hot_low/run.log |  |  | |
+
+## settle
+
+| Figure | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high | Row in the signoff configuration |
+|---|---|---|---|---|---|
+| vwork | 1.1826 | 1.0834 | 1.1684 | 1.0998 |  |
+| state_v | 1.1826 | 1.0834 | 1.1684 | 1.0998 |  |
+| early | 0.014476 | 0.021718 | 0.024441 | 0.020979 |  |
+| late | 2.3148e-05 | 5.001e-05 | 4.2211e-05 | 4.0838e-05 |  |
+| kick_mv | 14.476 | 21.718 | 24.441 | 20.979 |  |
+| settle_ratio | 0.0015991 | 0.0023028 | 0.0017271 | 0.0019466 |  |
