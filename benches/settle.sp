@@ -47,14 +47,11 @@ save vhold#branch c ina inb
 dc vhold 0.8 1.6 0.01
 meas dc vwork when vhold#branch=0 fall=1
 alter vhold dc = $&vwork
-echo state_v = $&vwork
 
 tran 2n 4u
 meas tran early pp v(inb) from=0.3u to=1u
 meas tran late pp v(inb) from=3u to=4u
-let early_mv = early * 1e3
 let ratio = late / early
-echo kick_mv = $&early_mv
 echo settle_ratio = $&ratio
 .endc
 .end

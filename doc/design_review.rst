@@ -176,5 +176,5 @@ Status says whether the test or run exists and what it showed in the sign-off ru
      - With the drawn core's extraction in place, the whole filter and the core alone leave their working point in a growing oscillation (near 5 MHz in the whole filter). The squarer/divider's local loop has 19 degrees of phase margin on the schematic, and a tenth of the extracted wiring capacitance is enough to start it.
      - serious
      - Not fixed. Capacitance on the divider's nodes that settles it slows the signal path until the function row fails; a weaker sink moves the working state; both are in the design failure notes. The whole filter's rows stay on the schematic.
-     - The settle bench of the core's configuration: a 50 nA kick into the divider's input node, whose ringing from 3 to 4 us must stay under a tenth of that in the first microsecond (local_loop_settling).
+     - The settle bench of the core's configuration: a 50 nA kick into the divider's input node, whose ringing from 3 to 4 us must stay under a tenth of that from 0.3 to 1 us (local_loop_settling).
      - settle_ratio 0.0013 to 0.0014 on the schematic and 1.15 (tt), 2.21 (ss_cold) and 1.23 (ff_hot) on the extraction, listed.

@@ -5,6 +5,7 @@ import numpy
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import state_sweep  # noqa: E402
 from state_sweep import CurveError, crossings, loss_slope_min  # noqa: E402
 
 V = numpy.round(numpy.arange(0, 1.8 + 1e-9, 0.01), 6)
@@ -100,8 +101,6 @@ def test_bad_curve_fails(voltage, current):
 # Where the AC-corrected tune finds no biquad, the sweep runs at the point fitted from beta alone. That
 # path once called a tune function that no longer existed and crashed at slow_cold in make crossings.
 def test_fitted_point_uses_the_tune(monkeypatch):
-    import state_sweep
-
     betas = {state_sweep.bench.UNIT: (20e-6, None), state_sweep.bench.CONVERTER: (35e-6, None)}
     monkeypatch.setattr(state_sweep.bench, "fit_beta", lambda sim, size: betas[size])
     capacitances = {code: (5 + int(code, 2)) * 1e-12 for code in state_sweep.tune.CODES}

@@ -210,8 +210,6 @@ converter at ff_passives_high:
 | Figure | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high | Row in the signoff configuration |
 |---|---|---|---|---|---|
 | vwork | 1.1826 | 1.0834 | 1.1684 | 1.0998 |  |
-| state_v | 1.1826 | 1.0834 | 1.1684 | 1.0998 |  |
 | early | 0.014476 | 0.021718 | 0.024441 | 0.020979 |  |
 | late | 2.3148e-05 | 5.001e-05 | 4.2211e-05 | 4.0838e-05 |  |
-| kick_mv | 14.476 | 21.718 | 24.441 | 20.979 |  |
 | settle_ratio | 0.0015991 | 0.0023028 | 0.0017271 | 0.0019466 |  |
