@@ -105,7 +105,7 @@ make test
 | `make crossings` | runs each block's shortest bench at the range crossings in `benches/crossings.toml` and rewrites `doc/crossings.md` |
 | `make check` | runs `signoff run` on every configuration in `signoff/` |
 
-When VDD and TEMP match no corner of the process, `make sim` runs the nearest corner of that process at the given supply and temperature. CI runs `bash .ci/run`, which installs its packages, builds the netlists, runs the tests and then `make check`.
+When VDD and TEMP match no corner of the process, `make sim` runs the nearest corner of that process at the given supply and temperature. CI runs `bash .ci/run`, which installs its packages, runs `make tune` on the clean checkout, builds the netlists, runs the tests and then `make check`.
 
 The project needs:
 
