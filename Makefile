@@ -4,6 +4,7 @@ TEMP ?=
 F0 ?= 80k
 Q ?= 1
 G0 ?= 5u
+VERBOSE ?=
 
 PYTHON ?= python3
 JOBS ?= 2
@@ -54,8 +55,9 @@ sim: netlist
 	@$(PYTHON) -c "$$SIM_SCRIPT" '$(CONFIG)' '$(CORNER)' '$(VDD)' '$(TEMP)' '$(JOBS)' ''
 
 # The tune is the tune bench of the configuration, so that it fits beta on the corner's own models.
+# VERBOSE=1 adds the capacitance of each code and the first pass before the AC correction.
 tune: netlist
-	@TUNE_F0='$(F0)' TUNE_Q='$(Q)' TUNE_G0='$(G0)' $(PYTHON) -c "$$SIM_SCRIPT" '$(CONFIG)' '$(CORNER)' '$(VDD)' '$(TEMP)' '$(JOBS)' tune
+	@TUNE_F0='$(F0)' TUNE_Q='$(Q)' TUNE_G0='$(G0)' TUNE_VERBOSE='$(VERBOSE)' $(PYTHON) -c "$$SIM_SCRIPT" '$(CONFIG)' '$(CORNER)' '$(VDD)' '$(TEMP)' '$(JOBS)' tune
 
 mc: netlist
 	signoff sim $(CONFIG) mc --corner ss_cold --samples 40 -j $(JOBS) $(if $(VDD),--at vdd=$(VDD))

@@ -239,14 +239,8 @@ def targets():
 # BENCHES
 def bench_tune(sim):
     first, point, beta_u, beta_c, codes = tuned(sim, targets())
-    print(f"beta_u_ua = {beta_u * 1e6:.4g}")
-    print(f"beta_c_ua = {beta_c * 1e6:.4g}")
-    for code, capacitance in codes.items():
-        print(f"c{code}_pf = {capacitance * 1e12:.4g}")
-    print("corner tune, before the AC correction:")
-    print(tune.format_point(first).replace(" = ", "_first = "))
-    print("applied, with I0 corrected by the AC run:")
-    print(tune.format_point(point))
+    verbose = os.environ.get("TUNE_VERBOSE", "").strip() not in ("", "0")
+    print(tune.report(first, point, beta_u, beta_c, codes, verbose))
 
 
 def bench_f0range(sim):

@@ -178,6 +178,23 @@ def format_point(point):
     return "\n".join(lines + [f"{name} = {value:.6g}" for name, value in values])
 
 
+def report(first, point, beta_u, beta_c, capacitances, verbose=False):
+    """What make tune prints: the code pins, the control currents and the fitted betas, and with verbose the rest."""
+    lines = [f"csel1 = {point.csel1}", f"csel0 = {point.csel0}"]
+    lines += [f"{name} = {value * 1e6:.6g}" for name, value in
+              (("i0_ua", point.i0), ("i05_ua", point.i05), ("i06_ua", point.i06), ("ig0_ua", point.ig0), ("it0_ua", point.it0))]
+    lines += [f"beta_u_ua = {parse_value(beta_u) * 1e6:.4g}", f"beta_c_ua = {parse_value(beta_c) * 1e6:.4g}"]
+    if not verbose:
+        return "\n".join(lines)
+
+    # FIRST PASS AND CAPACITANCES
+    applied = dict(line.split(" = ") for line in format_point(point).splitlines())
+    lines += [f"{name} = {applied[name]}" for name in ("vov0_v", "margin_bottom", "margin_top")]
+    lines += [f"c{code}_pf = {parse_value(capacitances[code]) * 1e12:.4g}" for code in CODES]
+    lines += [line.replace(" = ", "_first = ") for line in format_point(first).splitlines()]
+    return "\n".join(lines)
+
+
 def param_line(point):
     return (
         f".param ii0={point.i0:.6g} ii05={point.i05:.6g} ii06={point.i06:.6g} iig0={point.ig0:.6g}"

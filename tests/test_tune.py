@@ -13,6 +13,7 @@ from model.tune import (
     frequency,
     param_line,
     parse_value,
+    report,
     tune,
 )
 
@@ -251,6 +252,43 @@ def test_format_point():
     assert float(values["i0_ua"]) == pytest.approx(point.i0 * 1e6, rel=1e-5)
     assert float(values["i05_ua"]) == pytest.approx(0.8, rel=1e-5)
     assert float(values["margin_bottom"]) == pytest.approx(point.margins[0], rel=1e-5)
+
+
+DEFAULT_NAMES = ["csel1", "csel0", "i0_ua", "i05_ua", "i06_ua", "ig0_ua", "it0_ua", "beta_u_ua", "beta_c_ua"]
+
+
+def printed(text):
+    return dict(line.split(" = ") for line in text.splitlines())
+
+
+def test_report_default_names_and_values():
+    first = tune("80k", 1, "5u", BETA_U, BETA_C, WIDE_BANK)
+    point = correct(first, "70k")
+    values = printed(report(first, point, BETA_U, BETA_C, WIDE_BANK))
+    assert list(values) == DEFAULT_NAMES
+    assert (values["csel1"], values["csel0"]) == ("0", "1")
+    assert float(values["i0_ua"]) == pytest.approx(point.i0 * 1e6, rel=1e-5)
+    assert float(values["i0_ua"]) == pytest.approx(first.i0 * 1e6 * (80 / 70) ** 2, rel=1e-5)
+    assert float(values["ig0_ua"]) == pytest.approx(25e-12 / BETA_U * 1e6, rel=1e-5)
+    assert float(values["beta_u_ua"]) == pytest.approx(17.6, rel=1e-3)
+    assert float(values["beta_c_ua"]) == pytest.approx(29.3, rel=1e-3)
+
+
+def test_report_verbose_adds_the_first_pass():
+    first = tune("80k", 1, "5u", BETA_U, BETA_C, WIDE_BANK)
+    point = correct(first, "70k")
+    values = printed(report(first, point, BETA_U, BETA_C, WIDE_BANK, verbose=True))
+    assert list(values)[: len(DEFAULT_NAMES)] == DEFAULT_NAMES
+    assert {"i0_ua_first", "code_first", "c00_pf", "c11_pf", "margin_top"} <= set(values)
+    assert float(values["i0_ua_first"]) == pytest.approx(first.i0 * 1e6, rel=1e-5)
+    assert float(values["c10_pf"]) == pytest.approx(20, rel=1e-3)
+
+
+@pytest.mark.parametrize("beta_u, beta_c", [("", BETA_C), (BETA_U, None), (BETA_U, "1.7e-5x")])
+def test_report_with_a_garbled_beta_raises(beta_u, beta_c):
+    first = tune("80k", 1, "5u", BETA_U, BETA_C, WIDE_BANK)
+    with pytest.raises(ValueError):
+        report(first, first, beta_u, beta_c, WIDE_BANK)
 
 
 def test_param_line():
