@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
+import argparse
 import copy
+import functools
 import math
 import os
 import re
@@ -14,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import operating_point  # noqa: E402
+import wire_loads  # noqa: E402
 from devices import FitError, fit_square_law  # noqa: E402
 from model import biquad, tune  # noqa: E402
 
@@ -29,6 +32,11 @@ FINAL_TOLERANCE = 5e-3  # start-up end point against the AC operating point, vol
 VL_GUESS = 0.40  # VL regulator level
 CONTROLS = (("i0", "ii0"), ("i05", "ii05"), ("i06", "ii06"), ("ig0", "iig0"), ("it0", "iit0"))  # pin, bench source
 SELECT_NETS = ("cs0", "cs1")
+DUT = "xdut vin vref i0 i05 i06 ig0 it0 cs0 cs1 lp bp hp no ap vdd 0 obetra"
+LEVELS = (ROOT / "spice" / "q_feedback.spice", ROOT / "spice" / "obetra.spice")  # the levels above the listed cells
+
+# Cells that the bench's command names with --layout CELL=PATH and a path, whose extraction signoff simulates.
+drawn = set()
 
 
 class BenchError(RuntimeError):
@@ -107,8 +115,21 @@ def capacitances(sim):
 
 
 # TOP LEVEL
+@functools.cache
+def loop_wiring(layouts):
+    try:
+        lines = wire_loads.capacitors(DUT, [os.environ["SIGNOFF_NETLIST"], *LEVELS], drawn=layouts)
+    except KeyError:
+        raise BenchError("SIGNOFF_NETLIST is not set: run this bench through signoff") from None
+    except wire_loads.WireLoadError as error:
+        raise BenchError(f"wire loads: {error}") from None
+    skipped = f", none in {', '.join(sorted(layouts))} (extracted)" if layouts else ""
+    print(f"  wire loads: {len(lines)} of {wire_loads.WIRE_LOAD * 1e15:g} fF on the loop nodes of square_root and squarer_divider{skipped}")
+    return "\n".join(["* LOOP WIRING, estimated", *lines])
+
+
 def top(point, source="", ramp=None, late=None, code_step=None):
-    """The filter with its input network, control currents and converter loads."""
+    """The filter with its input network, control currents, converter loads and the loop nodes' wire loads."""
     vdd = "{vdd}" if ramp is None else f"pwl(0 0 {ramp} {{vdd}})"
     control_scale = "1" if ramp is None else "v(vdd) / {vdd}"
     if late is not None:
@@ -130,10 +151,11 @@ def top(point, source="", ramp=None, late=None, code_step=None):
             lines.append(f"b{pin} vdd {pin} i = {{{name}}} * {control_scale}")
     csel1 = "{csel1 * vdd}" if code_step is None else f"pwl(0 0 {code_step} 0 {code_step}+100n {{vdd}})"
     lines += ["vcsel0 cs0 0 {csel0 * vdd}", f"vcsel1 cs1 0 {csel1}",
-              "xdut vin vref i0 i05 i06 ig0 it0 cs0 cs1 lp bp hp no ap vdd 0 obetra",
+              DUT,
               "bmid mid 0 v = v(vdd) / 2"]
     for pin, meter in (("lp", "vlp"), ("bp", "vbp"), ("hp", "vhp"), ("no", "vno"), ("ap", "vap")):
         lines += [f"r{pin} {pin} {pin}m 1k", f"{meter} {pin}m mid 0", f"c{pin} {pin} 0 1p"]
+    lines.append(loop_wiring(frozenset(drawn)))
     return "\n".join(lines)
 
 
@@ -425,13 +447,33 @@ def bench_mc(sim):
 BENCHES = {name.removeprefix("bench_"): function for name, function in globals().items() if name.startswith("bench_")}
 
 
+def layouts(pairs):
+    """Cells whose --layout CELL=PATH gives a path. signoff leaves an unset layout variable empty."""
+    cells = set()
+    for pair in pairs:
+        cell, equals, path = pair.partition("=")
+        if not equals or not re.fullmatch(r"\w+", cell):
+            raise BenchError(f"--layout {pair!r} is not CELL=PATH")
+        if path.strip():
+            cells.add(cell.lower())
+    return cells
+
+
+def arguments(words, benches=None):
+    parser = argparse.ArgumentParser(prog="filter.py" if benches else None)
+    if benches:
+        parser.add_argument("bench", choices=benches)
+    parser.add_argument("--layout", action="append", default=[], metavar="CELL=PATH", help="a cell's layout key, as the configuration sets it")
+    return parser.parse_args(words)
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        sys.exit(f"usage: filter.py {'|'.join(BENCHES)}")
+    given = arguments(sys.argv[1:], list(BENCHES))
     try:
-        BENCHES[sys.argv[1]](Simulator())
+        drawn.update(layouts(given.layout))
+        BENCHES[given.bench](Simulator())
     except (BenchError, ValueError) as error:
-        sys.exit(f"{sys.argv[1]}: {error}")
+        sys.exit(f"{given.bench}: {error}")
 
 
 if __name__ == "__main__":

@@ -107,6 +107,7 @@ def sweep(sim, point, state):
 
 
 def main():
+    bench.drawn.update(bench.layouts(bench.arguments(sys.argv[1:]).layout))
     sim = bench.Simulator()
     point, corrected = operating_point(sim)
     print(f"tuned = {corrected}")

@@ -26,6 +26,8 @@ The leaf cells (converter, square_root, squarer_divider, capacitor_bank, state_b
 
 The figures below come from `signoff run signoff/obetra.toml`, which CI runs on every landing, on the schematics. The core is drawn, but with its extraction in place the filter oscillates near 5 MHz at tt, because the squarer/divider's local loop has too little phase margin for the wiring (design failure notes), so the whole filter is still simulated from the schematic, and the model is not built. tt is 1.8 V and 27 C, ss_cold 1.62 V and −40 C, ff_hot 1.98 V and 85 C, ss_hot 1.62 V and 85 C, ff_cold 1.98 V and −40 C. Each bench tunes the filter at its corner first (capacitor code and I0 for 80 kHz, IG0 and IT0 from the beta fitted there). At ss_cold the tune finds no biquad, so that corner gives no value.
 
+Every whole-filter bench now adds an estimated 30 fF of wiring to each loop node of every square_root and squarer_divider that is not extracted (`benches/wire_loads.py`), as a compact cluster layout would give them. The tables below were taken before those loads were added, and the sign-off run has not been repeated with them.
+
 | Row | Limit | tt | ss_hot | ff_hot | ff_cold | ss_cold | Status |
 |---|---|---|---|---|---|---|---|
 | f0_bottom | at most 50 kHz | 34.0 kHz | 34.4 kHz | no value | 30.9 kHz | no value | pending |
