@@ -32,6 +32,8 @@ FINAL_TOLERANCE = 5e-3  # start-up end point against the AC operating point, vol
 VL_GUESS = 0.40  # VL regulator level
 CONTROLS = (("i0", "ii0"), ("i05", "ii05"), ("i06", "ii06"), ("ig0", "iig0"), ("it0", "iit0"))  # pin, bench source
 SELECT_NETS = ("cs0", "cs1")
+SWEEP = "ac dec 100 100 10meg"
+BAND_LIMIT = 1e6  # Hz, the band-pass peak is searched below this, ten times the top of the tuning range
 DUT = "xdut vin vref i0 i05 i06 ig0 it0 cs0 cs1 lp bp hp no ap vdd 0 obetra"
 LEVELS = (ROOT / "spice" / "q_feedback.spice", ROOT / "spice" / "obetra.spice")  # the levels above the listed cells
 
@@ -160,7 +162,7 @@ def top(point, source="", ramp=None, late=None, code_step=None):
 
 
 def ac_run(sim, point, name="ac", probe=None):
-    control = f"op\n{probe.control if probe else ''}\nac dec 100 100 4meg\nwrdata {name}.txt " + " ".join(f"i({meter})" for meter in OUTPUTS.values())
+    control = f"op\n{probe.control if probe else ''}\n{SWEEP}\nwrdata {name}.txt " + " ".join(f"i({meter})" for meter in OUTPUTS.values())
     log = sim.run(name, top(point), control)
     if probe:
         probe.read(log)
@@ -227,7 +229,7 @@ def print_headroom(probe, suffix="", figure=True):
 
 def measure_ac(f, responses):
     try:
-        return biquad.characterise(f, responses["lp"], responses["bp"])
+        return biquad.characterise(f, responses["lp"], responses["bp"], BAND_LIMIT)
     except ValueError as error:
         raise BenchError(f"no biquad in the AC response: {error}") from None
 
@@ -317,6 +319,19 @@ def bench_ac(sim):
     print(f"g0_us = {found['g0_s'] * 1e6:.4g}")
     print(f"bp_peak = {found['bp_peak_s'] * 1e6:.4g}")
     print(f"outputs_ok = {count}")
+
+    # LOOPS AROUND THE LOCAL LOOPS AND DC BALANCE
+    try:
+        largest, by_output = biquad.peaking(f, responses, found["f0_hz"], found["g0_s"])
+        bp_floor = biquad.relative_level(f, responses["bp"], found["f0_hz"] / 100, found["g0_s"])
+        hp_low = biquad.relative_level(f, responses["hp"], found["f0_hz"] / 10, found["g0_s"])
+    except ValueError as error:
+        raise BenchError(f"peaking and floors: {error}") from None
+    for output, (ratio, frequency) in by_output.items():
+        print(f"  {output} above 4 f0: largest {ratio:.3f} g0 at {frequency / 1e6:.3f} MHz")
+    print(f"peaking = {largest:.4g}")
+    print(f"bp_floor = {bp_floor:.4g}")
+    print(f"hp_f0_10 = {hp_low:.4g}")
 
 
 def fourier(log, frequency_hz):

@@ -10,6 +10,7 @@ MATCH_DB = 2.0
 # which the phase allowance must pass.
 MATCH_DEG = 30.0
 STOP_DB = -20.0  # hp at f0/4 and notch at f0, below g0
+PEAKING_FROM = 4.0  # of f0, where the loops around the local loops show
 TINY = numpy.finfo(float).tiny
 
 
@@ -89,8 +90,18 @@ def crossing(f, level_db, values_db, first, second):
 
 
 # AC FIGURES
-def characterise(f, lp, bp):
+def characterise(f, lp, bp, f_max=None):
+    """f0, Q, g0 and the band-pass peak, from the part of the sweep up to f_max.
+
+    A sweep that runs into the megahertz may hold a resonance of the loops there that is larger than the band-pass
+    peak, so the bench limits the search to the tuning range."""
     f, (lp, bp) = sweep(f, lp, bp)
+    if f_max is not None:
+        f_max = positive("f_max", f_max)
+        keep = f <= f_max
+        f, lp, bp = f[keep], lp[keep], bp[keep]
+        if f.size < 3:
+            raise ValueError(f"the sweep has fewer than three points below {f_max:g} Hz")
     x = numpy.log10(f)
     bp_db = db(bp)
 
@@ -122,6 +133,34 @@ def characterise(f, lp, bp):
         "g0_s": 10 ** (at(f, db(lp), f0 / 100) / 20),
         "bp_peak_s": 10 ** (peak_db / 20),
     }
+
+
+def relative_level(f, response, frequency, g0):
+    """|response| at one frequency over g0, interpolated on log f and dB."""
+    f, (response,) = sweep(f, response)
+    frequency, g0 = positive("frequency", frequency), positive("g0", g0)
+    return float(10 ** (at(f, db(response), frequency) / 20) / g0)
+
+
+def peaking(f, responses, f0, g0):
+    """Each output's largest magnitude from 4 f0 to the end of the sweep, over g0, with its frequency, and the largest ratio."""
+    missing = [name for name in OUTPUTS if name not in responses]
+    if missing:
+        raise ValueError(f"no response for {', '.join(missing)}")
+    f0, g0 = positive("f0", f0), positive("g0", g0)
+    f, arrays = sweep(f, *(responses[name] for name in OUTPUTS))
+    start = PEAKING_FROM * f0
+    above = f > start
+    if above.sum() < 2:
+        raise ValueError(f"the sweep ends at {f[-1]:g} Hz, with too few points above 4 f0 ({start:g} Hz)")
+
+    found = {}
+    for name, response in zip(OUTPUTS, arrays):
+        magnitudes = numpy.abs(response[above])
+        top = int(numpy.argmax(magnitudes))
+        edge = 10 ** (at(f, db(response), start) / 20)
+        found[name] = (float(edge / g0), start) if edge > magnitudes[top] else (float(magnitudes[top] / g0), float(f[above][top]))
+    return max(ratio for ratio, _ in found.values()), found
 
 
 def matches(measured, expected):

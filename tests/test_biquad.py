@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from model.biquad import OUTPUTS, characterise, ideal, outputs_ok, settle_time, thd_percent, tone_outputs_ok
+from model.biquad import OUTPUTS, characterise, ideal, outputs_ok, peaking, relative_level, settle_time, thd_percent, tone_outputs_ok
 
 F0 = 80e3
 G0 = 5e-6
@@ -199,6 +199,103 @@ def test_ac_point_outside_sweep_raises():
 def test_ac_outputs_bad_figures_raise(f0, q, g0):
     with pytest.raises(ValueError):
         outputs_ok(SWEEP, responses(), f0, q, g0)
+
+
+# HIGH-FREQUENCY PEAKING AND FLOORS
+def resonance(f, f_peak, q, height):
+    """A second-order band-pass bump of the given height at f_peak, as a loop around the local loops gives."""
+    s = 1j * numpy.asarray(f) / f_peak
+    return height * (s / q) / (s**2 + s / q + 1)
+
+
+def test_ideal_peaking_is_the_high_pass_at_4_f0():
+    largest, found = peaking(SWEEP, responses(), F0, G0)
+    expected = 16 / abs(complex(-15, 4))  # |HP| over g0 at 4 f0 with Q = 1
+    assert found["hp"][0] == pytest.approx(expected, rel=0.01)
+    assert found["hp"][1] == pytest.approx(4 * F0)
+    assert found["ap"][0] == pytest.approx(1.0, rel=0.01)
+    assert found["lp"][0] == pytest.approx(1 / abs(complex(-15, 4)), rel=0.01)
+    assert found["bp"][0] == pytest.approx(4 / abs(complex(-15, 4)), rel=0.01)
+    assert largest == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [("lp", "bp"), ("bp", "lp")])
+def test_peaking_takes_the_worst_output_in_either_order(first, second):
+    bumped = responses()
+    bumped[first] = bumped[first] + G0 * resonance(SWEEP, 4e6, 5, 1.5)
+    bumped[second] = bumped[second] + G0 * resonance(SWEEP, 2e6, 5, 2.4)
+    largest, found = peaking(SWEEP, bumped, F0, G0)
+    assert largest == pytest.approx(found[second][0])
+    assert largest > 2.0
+    assert found[second][1] == pytest.approx(2e6, rel=0.05)
+    assert found[first][1] == pytest.approx(4e6, rel=0.05)
+    assert 1.0 < found[first][0] < 2.0
+
+
+def test_peaking_is_over_g0():
+    assert peaking(SWEEP, responses(), F0, 2 * G0)[0] == pytest.approx(peaking(SWEEP, responses(), F0, G0)[0] / 2)
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda r: r.pop("ap"),
+        lambda r: r.update(hp=r["hp"][:-1]),
+        lambda r: r.update(bp=numpy.where(SWEEP > 1e6, numpy.nan, r["bp"])),
+        lambda r: r.update(lp=["x"] * SWEEP.size),
+    ],
+    ids=["no ap", "short hp", "nan in bp", "text"],
+)
+def test_peaking_bad_input_raises(change):
+    broken = responses()
+    change(broken)
+    with pytest.raises(ValueError):
+        peaking(SWEEP, broken, F0, G0)
+
+
+@pytest.mark.parametrize("f0, g0", [(F0, 0), (F0, "x"), (-F0, G0), (SWEEP[-1] / 3, G0)])
+def test_peaking_bad_figures_raise(f0, g0):
+    with pytest.raises(ValueError):
+        peaking(SWEEP, responses(), f0, g0)
+
+
+def test_floors_of_the_ideal_biquad():
+    ideal_responses = responses()
+    assert relative_level(SWEEP, ideal_responses["bp"], F0 / 100, G0) == pytest.approx(0.01, rel=0.01)
+    assert relative_level(SWEEP, ideal_responses["hp"], F0 / 10, G0) == pytest.approx(0.01 / abs(complex(0.99, 0.1)), rel=0.01)
+    assert relative_level(SWEEP, ideal_responses["lp"], F0 / 100, G0) == pytest.approx(1.0, rel=0.001)
+
+
+def test_floor_sees_a_leak_and_a_factor_of_two():
+    leaky = responses()["bp"] + 0.05 * G0
+    assert relative_level(SWEEP, leaky, F0 / 100, G0) == pytest.approx(abs(complex(0.05, -0.01)), rel=0.02)
+    assert relative_level(SWEEP, responses()["bp"], F0 / 100, G0 / 2) == pytest.approx(0.02, rel=0.01)
+
+
+@pytest.mark.parametrize("point, g0", [(50.0, G0), (2e7, G0), (F0 / 100, 0.0), (F0 / 100, numpy.nan)])
+def test_floor_bad_input_raises(point, g0):
+    with pytest.raises(ValueError):
+        relative_level(SWEEP, responses()["bp"], point, g0)
+
+
+def test_floor_of_a_garbled_response_raises():
+    with pytest.raises(ValueError):
+        relative_level(SWEEP, responses()["bp"][:-2], F0 / 100, G0)
+
+
+def test_characterise_below_a_larger_resonance():
+    bumped = responses()
+    bumped["bp"] = bumped["bp"] + G0 * resonance(SWEEP, 4e6, 5, 2.0)
+    figures = characterise(SWEEP, bumped["lp"], bumped["bp"], f_max=1e6)
+    assert figures["f0_hz"] == pytest.approx(F0, rel=0.005)
+    assert figures["q"] == pytest.approx(1.0, rel=0.02)
+    assert characterise(SWEEP, bumped["lp"], bumped["bp"])["f0_hz"] > 1e6
+
+
+@pytest.mark.parametrize("f_max", [0, "x", 150])
+def test_characterise_bad_limit_raises(f_max):
+    with pytest.raises(ValueError):
+        characterise(SWEEP, GOOD["lp"], GOOD["bp"], f_max=f_max)
 
 
 # TONE OUTPUTS
