@@ -32,6 +32,7 @@ FINAL_TOLERANCE = 5e-3  # start-up end point against the AC operating point, vol
 VL_GUESS = 0.40  # VL regulator level
 CONTROLS = (("i0", "ii0"), ("i05", "ii05"), ("i06", "ii06"), ("ig0", "iig0"), ("it0", "iit0"))  # pin, bench source
 SELECT_NETS = ("cs0", "cs1")
+GAIN_ROOT = {"b": "xdut.xs1.xgain.xm3", "sink": "xdut.xs1.xgain.xms"}  # state 1 gain root's b diode and sink
 SWEEP = "ac dec 100 100 10meg"
 BAND_LIMIT = 1e6  # Hz, the band-pass peak is searched below this, ten times the top of the tuning range
 DUT = "xdut vin vref i0 i05 i06 ig0 it0 cs0 cs1 lp bp hp no ap vdd 0 obetra"
@@ -176,7 +177,7 @@ def ac_run(sim, point, name="ac", probe=None):
 class Probe:
     """Every device's vds, vdsat and id, and every current into VDD, printed after the operating point."""
 
-    def __init__(self, sim, point, name):
+    def __init__(self, sim, point, name, gated=()):
         try:
             # Batch ngspice calls a deck with no analysis an error, so the listing run solves the operating point too.
             listing = sim.run(f"{name}_listing", top(point), "listing e\nop")
@@ -188,12 +189,16 @@ class Probe:
         if not source:
             raise BenchError(f"the listing of {name} holds no vsupply")
         self.supplied = operating_point.on_supply(self.elements, "vdd", "vsupply") + source
-        self.control = operating_point.requests(self.devices, self.supplied)
+        try:
+            self.gated = {label: operating_point.device_at(self.devices, path) for label, path in dict(gated).items()}
+        except operating_point.OperatingPointError as error:
+            raise BenchError(f"{name}: {error}") from None
+        self.control = operating_point.requests(self.devices, self.supplied, self.gated.values())
         self.found = None
 
     def read(self, log):
         try:
-            found = operating_point.values(log, operating_point.wanted(self.devices, self.supplied))
+            found = operating_point.values(log, operating_point.wanted(self.devices, self.supplied, self.gated.values()))
             self.elements, self.found = operating_point.orient(self.elements, found)
         except operating_point.OperatingPointError as error:
             raise BenchError(f"operating point: {error}") from None
@@ -206,6 +211,12 @@ class Probe:
         except operating_point.OperatingPointError as error:
             raise BenchError(str(error)) from None
         return name, margin, held, excluded
+
+    def overdrives(self):
+        try:
+            return {label: operating_point.overdrive(self.found, device) for label, device in self.gated.items()}
+        except operating_point.OperatingPointError as error:
+            raise BenchError(str(error)) from None
 
     def supply(self):
         controls = {source for _, source in CONTROLS}
@@ -269,21 +280,48 @@ def bench_tune(sim):
 
 def bench_f0range(sim):
     _, point, *_ = tuned(sim, targets())
-    failures = []
+    failures, missing = [], 0
     for label, current in (("min", tune.I0_MIN), ("max", tune.I0_MAX)):
-        end = tune.with_i0(point, current)
-        probe = Probe(sim, end, f"ac_{label}")
-        f, responses = ac_run(sim, end, f"ac_{label}", probe)
-        print_headroom(probe, f"_{label}")
+        for code in tune.CODES:
+            end = tune.with_code(tune.with_i0(point, current), code)
+            own = code == point.code
 
-        # Both ends are simulated before a failure is raised, so that the log has the headroom of each.
-        try:
-            print(f"f0_{label}_khz = {measure_ac(f, responses)['f0_hz'] / 1e3:.4g}")
-        except BenchError as error:
-            failures.append(f"at I0 {label}: {error}")
+            # The tune's own code carries the rows and the operating point figures.
+            if own:
+                probe = Probe(sim, end, f"ac_{label}", gated=() if "state_core" in drawn else GAIN_ROOT)
+                f, responses = ac_run(sim, end, f"ac_{label}", probe)
+                print_headroom(probe, f"_{label}")
+                print_overdrives(probe, label)
+            else:
+                f, responses = ac_run(sim, end, f"ac_{label}_code{code}")
+
+            # Every end is simulated before a failure is raised, so that the log has the headroom of each.
+            try:
+                found = measure_ac(f, responses)
+            except BenchError as error:
+                print(f"  code {code} at I0 {label}: {error}")
+                missing += 1
+                if own:
+                    failures.append(f"at I0 {label}: {error}")
+                continue
+            print(f"f0_{label}_code{code}_khz = {found['f0_hz'] / 1e3:.4g}")
+            print(f"q_{label}_code{code} = {found['q']:.4g}")
+            if own:
+                print(f"f0_{label}_khz = {found['f0_hz'] / 1e3:.4g}")
+                print(f"q_{label} = {found['q']:.4g}")
     print(f"code = {point.code}")
+    print(f"ends_without_biquad = {missing}")
     if failures:
         raise BenchError("; ".join(failures))
+
+
+def print_overdrives(probe, label):
+    # An extracted core renumbers its devices, so the gain root's devices cannot be named there.
+    if not probe.gated:
+        print(f"  overdrive of the gain root at I0 {label} not read: state_core is extracted")
+        return
+    for role, value in probe.overdrives().items():
+        print(f"overdrive_{role}_{label}_mv = {value * 1e3:.4g}")
 
 
 def print_supply(probe):

@@ -57,11 +57,14 @@ def on_supply(all_elements, supply, source):
 
 
 # VALUES
-def requests(devices, supply_elements):
-    """ngspice lines that print every MOS device's vds, vdsat and id, and the current of every supply element."""
+def requests(devices, supply_elements, gated=()):
+    """ngspice lines that print every MOS device's vds, vdsat and id, the vgs and vth of the gated devices, and the
+    current of every supply element."""
     lines = ["set width=1000", f"echo {BEGIN}"]
     for device in devices:
         lines.append(f"print @{device.name}[vds] @{device.name}[vdsat] @{device.name}[id]")
+    for device in gated:
+        lines.append(f"print @{device.name}[vgs] @{device.name}[vth]")
     for element in supply_elements:
         if element.kind == "v":
             lines.append(f"print i({element.name})")
@@ -71,8 +74,9 @@ def requests(devices, supply_elements):
     return "\n".join(lines)
 
 
-def wanted(devices, supply_elements):
+def wanted(devices, supply_elements, gated=()):
     keys = [(device.name, parameter) for device in devices for parameter in ("vds", "vdsat", "id")]
+    keys += [(device.name, parameter) for device in gated for parameter in ("vgs", "vth")]
     keys += [(element.name, CURRENTS[element.kind]) for element in supply_elements if element.kind in CURRENTS]
     return keys
 
@@ -137,6 +141,23 @@ def orient(all_elements, found):
 # HEADROOM
 def short_name(name):
     return KIT_DEVICE.sub("", name.removeprefix("m."))
+
+
+def device_at(devices, path):
+    """The one MOS device whose instance path, without the kit's model, is path (xdut.xs1.xgain.xm3)."""
+    found = [device for device in devices if short_name(device.name) == path.lower()]
+    if len(found) != 1:
+        raise OperatingPointError(f"{len(found)} devices at {path}, not one")
+    return found[0]
+
+
+def overdrive(found, device):
+    """vgs - vth of an nfet, or vth - vgs of a pfet, from the printed values."""
+    try:
+        vgs, vth = found[(device.name, "vgs")], found[(device.name, "vth")]
+    except KeyError:
+        raise OperatingPointError(f"no vgs and vth of {short_name(device.name)}") from None
+    return vgs - vth if device.polarity == "n" else vth - vgs
 
 
 # A device is left out of the headroom figure by its role, read from its connections. Neither its name nor its

@@ -9,11 +9,13 @@ from operating_point import (  # noqa: E402
     END,
     OperatingPointError,
     closure,
+    device_at,
     elements,
     labels,
     margins,
     orient,
     on_supply,
+    overdrive,
     requests,
     supply_by_block,
     top_instances,
@@ -140,6 +142,57 @@ def test_requests_ask_for_every_key(circuit):
     assert "print i(vsupply)" in text
     assert "c.xdut" not in text
     assert len(wanted(devices, supplied)) == 3 * len(DEVICES) + 3
+
+
+# OVERDRIVE
+def test_gated_devices_are_asked_for_vgs_and_vth(circuit):
+    _, devices, supplied = circuit
+    diode = device_at(devices, "xdut.xs1.xgain.xm4a")
+    text = requests(devices, supplied, [diode])
+    assert f"print @{diode.name}[vgs] @{diode.name}[vth]" in text
+    assert len(wanted(devices, supplied, [diode])) == 3 * len(DEVICES) + 3 + 2
+    extra = f"@{diode.name}[vgs] = 6.2e-01\n@{diode.name}[vth] = 4.5e-01"
+    found = values(log_of(extra=extra), wanted(devices, supplied, [diode]))
+    assert overdrive(found, diode) == pytest.approx(0.17)
+
+
+def test_overdrive_of_each_polarity(circuit):
+    _, devices, _ = circuit
+    nfet, pfet = device_at(devices, "XDUT.XS1.XGAIN.XM2A"), device_at(devices, "xdut.xs1.xgain.xp2")
+    found = {(nfet.name, "vgs"): 0.55, (nfet.name, "vth"): 0.40, (pfet.name, "vgs"): -0.90, (pfet.name, "vth"): -0.70}
+    assert overdrive(found, nfet) == pytest.approx(0.15)
+    assert overdrive(found, pfet) == pytest.approx(0.20)
+
+
+@pytest.mark.parametrize("path", ["xdut.xs1.xgain.xm3", "xdut.xs1.xgain", ""])
+def test_a_device_that_is_not_there_raises(circuit, path):
+    _, devices, _ = circuit
+    with pytest.raises(OperatingPointError):
+        device_at(devices, path)
+
+
+def test_two_devices_at_one_path_raise(circuit):
+    _, devices, _ = circuit
+    with pytest.raises(OperatingPointError, match="2 devices"):
+        device_at(devices + devices[:1], short_name_of(devices[0]))
+
+
+def short_name_of(device):
+    return device.name.removeprefix("m.").rsplit(".", 1)[0]
+
+
+def test_overdrive_without_values_raises(circuit):
+    _, devices, _ = circuit
+    nfet = device_at(devices, "xdut.xs1.xgain.xm2a")
+    with pytest.raises(OperatingPointError):
+        overdrive({(nfet.name, "vgs"): 0.55}, nfet)
+
+
+def test_a_missing_vth_in_the_log_raises(circuit):
+    _, devices, supplied = circuit
+    diode = device_at(devices, "xdut.xs1.xgain.xm4a")
+    with pytest.raises(OperatingPointError, match="no value"):
+        values(log_of(extra=f"@{diode.name}[vgs] = 6.2e-01"), wanted(devices, supplied, [diode]))
 
 
 def test_values_known_answer(circuit):
