@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
+import argparse
 import copy
+import functools
 import math
 import os
 import re
@@ -14,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import operating_point  # noqa: E402
+import wire_loads  # noqa: E402
 from devices import FitError, fit_square_law  # noqa: E402
 from model import biquad, tune  # noqa: E402
 
@@ -29,6 +32,14 @@ FINAL_TOLERANCE = 5e-3  # start-up end point against the AC operating point, vol
 VL_GUESS = 0.40  # VL regulator level
 CONTROLS = (("i0", "ii0"), ("i05", "ii05"), ("i06", "ii06"), ("ig0", "iig0"), ("it0", "iit0"))  # pin, bench source
 SELECT_NETS = ("cs0", "cs1")
+GAIN_ROOT = {"b": "xdut.xs1.xgain.xm3", "sink": "xdut.xs1.xgain.xms"}  # state 1 gain root's b diode and sink
+SWEEP = "ac dec 100 100 10meg"
+BAND_LIMIT = 1e6  # Hz, the band-pass peak is searched below this, ten times the top of the tuning range
+DUT = "xdut vin vref i0 i05 i06 ig0 it0 cs0 cs1 lp bp hp no ap vdd 0 obetra"
+LEVELS = (ROOT / "spice" / "q_feedback.spice", ROOT / "spice" / "obetra.spice")  # the levels above the listed cells
+
+# Cells that the bench's command names with --layout CELL=PATH and a path, whose extraction signoff simulates.
+drawn = set()
 
 
 class BenchError(RuntimeError):
@@ -107,8 +118,21 @@ def capacitances(sim):
 
 
 # TOP LEVEL
+@functools.cache
+def loop_wiring(layouts):
+    try:
+        lines = wire_loads.capacitors(DUT, [os.environ["SIGNOFF_NETLIST"], *LEVELS], drawn=layouts)
+    except KeyError:
+        raise BenchError("SIGNOFF_NETLIST is not set: run this bench through signoff") from None
+    except wire_loads.WireLoadError as error:
+        raise BenchError(f"wire loads: {error}") from None
+    skipped = f", none in {', '.join(sorted(layouts))} (extracted)" if layouts else ""
+    print(f"  wire loads: {len(lines)} of {wire_loads.WIRE_LOAD * 1e15:g} fF on the loop nodes of square_root and squarer_divider{skipped}")
+    return "\n".join(["* LOOP WIRING, estimated", *lines])
+
+
 def top(point, source="", ramp=None, late=None, code_step=None):
-    """The filter with its input network, control currents and converter loads."""
+    """The filter with its input network, control currents, converter loads and the loop nodes' wire loads."""
     vdd = "{vdd}" if ramp is None else f"pwl(0 0 {ramp} {{vdd}})"
     control_scale = "1" if ramp is None else "v(vdd) / {vdd}"
     if late is not None:
@@ -130,15 +154,16 @@ def top(point, source="", ramp=None, late=None, code_step=None):
             lines.append(f"b{pin} vdd {pin} i = {{{name}}} * {control_scale}")
     csel1 = "{csel1 * vdd}" if code_step is None else f"pwl(0 0 {code_step} 0 {code_step}+100n {{vdd}})"
     lines += ["vcsel0 cs0 0 {csel0 * vdd}", f"vcsel1 cs1 0 {csel1}",
-              "xdut vin vref i0 i05 i06 ig0 it0 cs0 cs1 lp bp hp no ap vdd 0 obetra",
+              DUT,
               "bmid mid 0 v = v(vdd) / 2"]
     for pin, meter in (("lp", "vlp"), ("bp", "vbp"), ("hp", "vhp"), ("no", "vno"), ("ap", "vap")):
         lines += [f"r{pin} {pin} {pin}m 1k", f"{meter} {pin}m mid 0", f"c{pin} {pin} 0 1p"]
+    lines.append(loop_wiring(frozenset(drawn)))
     return "\n".join(lines)
 
 
 def ac_run(sim, point, name="ac", probe=None):
-    control = f"op\n{probe.control if probe else ''}\nac dec 100 100 4meg\nwrdata {name}.txt " + " ".join(f"i({meter})" for meter in OUTPUTS.values())
+    control = f"op\n{probe.control if probe else ''}\n{SWEEP}\nwrdata {name}.txt " + " ".join(f"i({meter})" for meter in OUTPUTS.values())
     log = sim.run(name, top(point), control)
     if probe:
         probe.read(log)
@@ -152,7 +177,7 @@ def ac_run(sim, point, name="ac", probe=None):
 class Probe:
     """Every device's vds, vdsat and id, and every current into VDD, printed after the operating point."""
 
-    def __init__(self, sim, point, name):
+    def __init__(self, sim, point, name, gated=()):
         try:
             # Batch ngspice calls a deck with no analysis an error, so the listing run solves the operating point too.
             listing = sim.run(f"{name}_listing", top(point), "listing e\nop")
@@ -164,12 +189,16 @@ class Probe:
         if not source:
             raise BenchError(f"the listing of {name} holds no vsupply")
         self.supplied = operating_point.on_supply(self.elements, "vdd", "vsupply") + source
-        self.control = operating_point.requests(self.devices, self.supplied)
+        try:
+            self.gated = {label: operating_point.device_at(self.devices, path) for label, path in dict(gated).items()}
+        except operating_point.OperatingPointError as error:
+            raise BenchError(f"{name}: {error}") from None
+        self.control = operating_point.requests(self.devices, self.supplied, self.gated.values())
         self.found = None
 
     def read(self, log):
         try:
-            found = operating_point.values(log, operating_point.wanted(self.devices, self.supplied))
+            found = operating_point.values(log, operating_point.wanted(self.devices, self.supplied, self.gated.values()))
             self.elements, self.found = operating_point.orient(self.elements, found)
         except operating_point.OperatingPointError as error:
             raise BenchError(f"operating point: {error}") from None
@@ -182,6 +211,12 @@ class Probe:
         except operating_point.OperatingPointError as error:
             raise BenchError(str(error)) from None
         return name, margin, held, excluded
+
+    def overdrives(self):
+        try:
+            return {label: operating_point.overdrive(self.found, device) for label, device in self.gated.items()}
+        except operating_point.OperatingPointError as error:
+            raise BenchError(str(error)) from None
 
     def supply(self):
         controls = {source for _, source in CONTROLS}
@@ -205,7 +240,7 @@ def print_headroom(probe, suffix="", figure=True):
 
 def measure_ac(f, responses):
     try:
-        return biquad.characterise(f, responses["lp"], responses["bp"])
+        return biquad.characterise(f, responses["lp"], responses["bp"], BAND_LIMIT)
     except ValueError as error:
         raise BenchError(f"no biquad in the AC response: {error}") from None
 
@@ -239,33 +274,54 @@ def targets():
 # BENCHES
 def bench_tune(sim):
     first, point, beta_u, beta_c, codes = tuned(sim, targets())
-    print(f"beta_u_ua = {beta_u * 1e6:.4g}")
-    print(f"beta_c_ua = {beta_c * 1e6:.4g}")
-    for code, capacitance in codes.items():
-        print(f"c{code}_pf = {capacitance * 1e12:.4g}")
-    print("corner tune, before the AC correction:")
-    print(tune.format_point(first).replace(" = ", "_first = "))
-    print("applied, with I0 corrected by the AC run:")
-    print(tune.format_point(point))
+    verbose = os.environ.get("TUNE_VERBOSE", "").strip() not in ("", "0")
+    print(tune.report(first, point, beta_u, beta_c, codes, verbose))
 
 
 def bench_f0range(sim):
     _, point, *_ = tuned(sim, targets())
-    failures = []
+    failures, missing = [], 0
     for label, current in (("min", tune.I0_MIN), ("max", tune.I0_MAX)):
-        end = tune.with_i0(point, current)
-        probe = Probe(sim, end, f"ac_{label}")
-        f, responses = ac_run(sim, end, f"ac_{label}", probe)
-        print_headroom(probe, f"_{label}")
+        for code in tune.CODES:
+            end = tune.with_code(tune.with_i0(point, current), code)
+            own = code == point.code
 
-        # Both ends are simulated before a failure is raised, so that the log has the headroom of each.
-        try:
-            print(f"f0_{label}_khz = {measure_ac(f, responses)['f0_hz'] / 1e3:.4g}")
-        except BenchError as error:
-            failures.append(f"at I0 {label}: {error}")
+            # The tune's own code carries the rows and the operating point figures.
+            if own:
+                probe = Probe(sim, end, f"ac_{label}", gated=() if "state_core" in drawn else GAIN_ROOT)
+                f, responses = ac_run(sim, end, f"ac_{label}", probe)
+                print_headroom(probe, f"_{label}")
+                print_overdrives(probe, label)
+            else:
+                f, responses = ac_run(sim, end, f"ac_{label}_code{code}")
+
+            # Every end is simulated before a failure is raised, so that the log has the headroom of each.
+            try:
+                found = measure_ac(f, responses)
+            except BenchError as error:
+                print(f"  code {code} at I0 {label}: {error}")
+                missing += 1
+                if own:
+                    failures.append(f"at I0 {label}: {error}")
+                continue
+            print(f"f0_{label}_code{code}_khz = {found['f0_hz'] / 1e3:.4g}")
+            print(f"q_{label}_code{code} = {found['q']:.4g}")
+            if own:
+                print(f"f0_{label}_khz = {found['f0_hz'] / 1e3:.4g}")
+                print(f"q_{label} = {found['q']:.4g}")
     print(f"code = {point.code}")
+    print(f"ends_without_biquad = {missing}")
     if failures:
         raise BenchError("; ".join(failures))
+
+
+def print_overdrives(probe, label):
+    # An extracted core renumbers its devices, so the gain root's devices cannot be named there.
+    if not probe.gated:
+        print(f"  overdrive of the gain root at I0 {label} not read: state_core is extracted")
+        return
+    for role, value in probe.overdrives().items():
+        print(f"overdrive_{role}_{label}_mv = {value * 1e3:.4g}")
 
 
 def print_supply(probe):
@@ -301,6 +357,19 @@ def bench_ac(sim):
     print(f"g0_us = {found['g0_s'] * 1e6:.4g}")
     print(f"bp_peak = {found['bp_peak_s'] * 1e6:.4g}")
     print(f"outputs_ok = {count}")
+
+    # LOOPS AROUND THE LOCAL LOOPS AND DC BALANCE
+    try:
+        largest, by_output = biquad.peaking(f, responses, found["f0_hz"], found["g0_s"])
+        bp_floor = biquad.relative_level(f, responses["bp"], found["f0_hz"] / 100, found["g0_s"])
+        hp_low = biquad.relative_level(f, responses["hp"], found["f0_hz"] / 10, found["g0_s"])
+    except ValueError as error:
+        raise BenchError(f"peaking and floors: {error}") from None
+    for output, (ratio, frequency) in by_output.items():
+        print(f"  {output} above 4 f0: largest {ratio:.3f} g0 at {frequency / 1e6:.3f} MHz")
+    print(f"peaking = {largest:.4g}")
+    print(f"bp_floor = {bp_floor:.4g}")
+    print(f"hp_f0_10 = {hp_low:.4g}")
 
 
 def fourier(log, frequency_hz):
@@ -431,13 +500,33 @@ def bench_mc(sim):
 BENCHES = {name.removeprefix("bench_"): function for name, function in globals().items() if name.startswith("bench_")}
 
 
+def layouts(pairs):
+    """Cells whose --layout CELL=PATH gives a path. signoff leaves an unset layout variable empty."""
+    cells = set()
+    for pair in pairs:
+        cell, equals, path = pair.partition("=")
+        if not equals or not re.fullmatch(r"\w+", cell):
+            raise BenchError(f"--layout {pair!r} is not CELL=PATH")
+        if path.strip():
+            cells.add(cell.lower())
+    return cells
+
+
+def arguments(words, benches=None):
+    parser = argparse.ArgumentParser(prog="filter.py" if benches else None)
+    if benches:
+        parser.add_argument("bench", choices=benches)
+    parser.add_argument("--layout", action="append", default=[], metavar="CELL=PATH", help="a cell's layout key, as the configuration sets it")
+    return parser.parse_args(words)
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        sys.exit(f"usage: filter.py {'|'.join(BENCHES)}")
+    given = arguments(sys.argv[1:], list(BENCHES))
     try:
-        BENCHES[sys.argv[1]](Simulator())
+        drawn.update(layouts(given.layout))
+        BENCHES[given.bench](Simulator())
     except (BenchError, ValueError) as error:
-        sys.exit(f"{sys.argv[1]}: {error}")
+        sys.exit(f"{given.bench}: {error}")
 
 
 if __name__ == "__main__":

@@ -26,6 +26,8 @@ The leaf cells (converter, square_root, squarer_divider, capacitor_bank, state_b
 
 The figures below come from `signoff run signoff/obetra.toml`, which CI runs on every landing, on the schematics. The core is drawn, but with its extraction in place the filter oscillates near 5 MHz at tt, because the squarer/divider's local loop has too little phase margin for the wiring (design failure notes), so the whole filter is still simulated from the schematic, and the model is not built. tt is 1.8 V and 27 C, ss_cold 1.62 V and −40 C, ff_hot 1.98 V and 85 C, ss_hot 1.62 V and 85 C, ff_cold 1.98 V and −40 C. Each bench tunes the filter at its corner first (capacitor code and I0 for 80 kHz, IG0 and IT0 from the beta fitted there). At ss_cold the tune finds no biquad, so that corner gives no value.
 
+Every whole-filter bench now adds an estimated 30 fF of wiring to each loop node of every square_root and squarer_divider that is not extracted (`benches/wire_loads.py`), as a compact cluster layout would give them. The tables below were taken before those loads were added, and the sign-off run has not been repeated with them.
+
 | Row | Limit | tt | ss_hot | ff_hot | ff_cold | ss_cold | Status |
 |---|---|---|---|---|---|---|---|
 | f0_bottom | at most 50 kHz | 34.0 kHz | 34.4 kHz | no value | 30.9 kHz | no value | pending |
@@ -96,7 +98,7 @@ make test
 |---|---|
 | `make netlist` | checks that each `xschem/*.sch` and `.sym` is what `xschem/make_schematic.py` writes from its source, then netlists them into `build/netlist/` |
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | runs every bench at the corner of that process, supply and temperature, and tags each figure schematic or extracted |
-| `make tune F0=80k Q=1 G0=5u` | prints the capacitor code and I0, I05, I06, Ig0 and IT0 fitted at CORNER (default tt) |
+| `make tune F0=80k Q=1 G0=5u` | prints the capacitor code (csel1, csel0), I0, I05, I06, Ig0 and IT0, and the state unit's and the converter's beta fitted at CORNER (default tt); `VERBOSE=1` adds each code's capacitance and the first pass before the AC correction |
 | `make mc VDD=1.62` | runs the fixed-seed mismatch set of 40 samples at ss_cold |
 | `make converter-sweep` | sweeps the converter and input square_roots at ss_cold, ff_cold and ff_hot and rewrites `doc/converter_sweep.md` |
 | `make model` | fits the error and noise model and prints dynamic range (not built yet) |
@@ -105,7 +107,7 @@ make test
 | `make crossings` | runs each block's shortest bench at the range crossings in `benches/crossings.toml` and rewrites `doc/crossings.md` |
 | `make check` | runs `signoff run` on every configuration in `signoff/` |
 
-When VDD and TEMP match no corner of the process, `make sim` runs the nearest corner of that process at the given supply and temperature. CI runs `bash .ci/run`, which installs its packages, builds the netlists, runs the tests and then `make check`.
+When VDD and TEMP match no corner of the process, `make sim` runs the nearest corner of that process at the given supply and temperature. CI runs `bash .ci/run`, which installs its packages, runs `make tune` on the clean checkout, builds the netlists, runs the tests and then `make check`.
 
 The project needs:
 
