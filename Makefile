@@ -5,6 +5,7 @@ F0 ?= 80k
 Q ?= 1
 G0 ?= 5u
 VERBOSE ?=
+MC_CORNER ?= ss_cold
 
 PYTHON ?= python3
 JOBS ?= 2
@@ -60,7 +61,7 @@ tune: netlist
 	@TUNE_F0='$(F0)' TUNE_Q='$(Q)' TUNE_G0='$(G0)' TUNE_VERBOSE='$(VERBOSE)' $(PYTHON) -c "$$SIM_SCRIPT" '$(CONFIG)' '$(CORNER)' '$(VDD)' '$(TEMP)' '$(JOBS)' tune
 
 mc: netlist
-	signoff sim $(CONFIG) mc --corner ss_cold --samples 40 -j $(JOBS) $(if $(VDD),--at vdd=$(VDD))
+	signoff sim $(CONFIG) mc --corner $(MC_CORNER) --samples 40 -j $(JOBS) $(if $(VDD),--at vdd=$(VDD))
 
 # The converter's large-signal check at ss_cold, ff_cold and ff_hot, recorded in doc/converter_sweep.md.
 converter-sweep: netlist

@@ -99,7 +99,7 @@ make test
 | `make netlist` | checks that each `xschem/*.sch` and `.sym` is what `xschem/make_schematic.py` writes from its source, then netlists them into `build/netlist/` |
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | runs every bench at the corner of that process, supply and temperature, and tags each figure schematic or extracted |
 | `make tune F0=80k Q=1 G0=5u` | prints the capacitor code (csel1, csel0), I0, I05, I06, Ig0 and IT0, and the state unit's and the converter's beta fitted at CORNER (default tt); `VERBOSE=1` adds each code's capacitance and the first pass before the AC correction |
-| `make mc VDD=1.62` | runs the fixed-seed mismatch set of 40 samples at ss_cold |
+| `make mc` | runs the fixed-seed mismatch set of 40 samples at ss_cold, the mismatch row's corner; `MC_CORNER=tt` runs it at tt |
 | `make converter-sweep` | sweeps the converter and input square_roots at ss_cold, ff_cold and ff_hot and rewrites `doc/converter_sweep.md` |
 | `make model` | fits the error and noise model and prints dynamic range (not built yet) |
 | `make layout` | flattens state_core and draws it in Magic into `build/layout/state_core.gds`; `signoff run signoff/state_core.toml` checks it |
