@@ -141,12 +141,13 @@ def margins(frequency, loop):
     loop = numpy.asarray(loop, dtype=complex)
     if frequency.shape != loop.shape or frequency.size < 3 or not (numpy.diff(frequency) > 0).all():
         raise LoopError("frequency must rise and match the loop gain")
-    # A return ratio that starts below -1 and leaves the real axis downwards has one right-half-plane pole in
-    # the opened circuit (a root's N2 has a negative conductance while its sink's gate is held). Its Nyquist
-    # plot then circles -1 once counter-clockwise, so the closed loop is stable if it crosses 0 dB with
-    # margin, and the margin is read as for an ordinary loop.
-    unstable_open_loop = loop[0].real < -1 and loop[0].imag < 0
-    if loop[0].real <= 0 and not unstable_open_loop:
+    # A return ratio that starts in the third quadrant above 0 dB is either an ordinary loop past -90 degrees
+    # or one with a right-half-plane pole in the opened circuit (a root's N2 has a negative conductance while
+    # its sink's gate is held). The latter circles -1 once counter-clockwise, so either is stable if it
+    # crosses 0 dB with margin, and the margin is read as for an ordinary loop. A start in the second
+    # quadrant is positive feedback.
+    third_quadrant = loop[0].imag < 0 and abs(loop[0]) > 1
+    if loop[0].real <= 0 and not third_quadrant:
         raise LoopError(f"the loop gain at {frequency[0]:.3g} Hz is {loop[0]:.3g}: not negative feedback")
     magnitude = 20 * numpy.log10(numpy.abs(loop))
     phase = numpy.degrees(numpy.unwrap(numpy.angle(loop)))
@@ -286,7 +287,7 @@ def main(argv=None):
             dc_db, crossings = margins(frequency, loop)
             results[name] = (dc_db, crossings)
             listed = ", ".join(f"{f / 1e6:.3g} MHz at {margin:.1f} deg" for f, margin in crossings)
-            sign = "" if loop[0].real > 0 else " (inverted, one right-half-plane pole in the opened loop)"
+            sign = "" if loop[0].real > 0 else " (starts in the third quadrant)"
             print(f"  {name}: loop gain {dc_db:.1f} dB at {frequency[0] / 1e3:.0f} kHz{sign}, crossover {listed}")
     except (LoopError, OSError, ValueError) as error:
         sys.exit(f"loop_gain: {error}")
