@@ -91,6 +91,26 @@ def test_positive_feedback_fails():
         loop_gain.margins(FREQUENCY, -two_pole(1000, 10e3, 10e6))
 
 
+def right_half_plane(dc, pole, second):
+    s = 2j * math.pi * FREQUENCY
+    return dc / ((s / (2 * math.pi * pole) - 1) * (1 + s / (2 * math.pi * second)))
+
+
+def test_one_right_half_plane_pole_reads_as_the_ordinary_loop():
+    # A root with its sink's gate held has a negative conductance at N2, so its opened loop starts in
+    # the third quadrant. Far above that pole the margin is the ordinary loop's.
+    _, ordinary = loop_gain.margins(FREQUENCY, two_pole(1e4, 150, 10e6))
+    _, unstable = loop_gain.margins(FREQUENCY, right_half_plane(1e4, 150, 10e6))
+    assert len(unstable) == 1
+    assert unstable[0][0] == pytest.approx(ordinary[0][0], rel=0.01)
+    assert unstable[0][1] == pytest.approx(ordinary[0][1], abs=1)
+
+
+def test_third_quadrant_start_below_0_db_fails():
+    with pytest.raises(loop_gain.LoopError):
+        loop_gain.margins(FREQUENCY, right_half_plane(0.5, 150, 10e6))
+
+
 def test_worst_case_in_both_orders():
     good = (60.0, [(1e6, 70.0)])
     poor = (50.0, [(2e6, 35.0), (9e6, 80.0)])
