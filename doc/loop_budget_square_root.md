@@ -53,12 +53,15 @@ In the first cut, 0.1 pF on N2 and a sink of W = 1, L = 2 (25 uS at 0.9 uA) put 
 
 ## Measured
 
-The loop_gain_root bench (double injection at the sink's gate) with the second cut, at rest at both ends of the I0 range and in the middle:
+Each loop bench opens the sink's gate and reads the return ratio by double injection, with 30 fF on every loop node and the state held at DC and AC where a state twin carries the case's current (`signoff sim signoff/obetra.toml BENCH --corner CORNER --samples 0`, one run a bench and corner on this landing's schematic). The worst case of each bench, phase margin and crossover:
 
-| Corner | 0.2 uA | 0.9 uA | 2 uA |
+| Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| tt | 61.2 deg at 0.83 MHz | 61.3 deg at 2.80 MHz | 63.7 deg at 3.57 MHz |
-| ss_cold | 68.6 deg at 1.32 MHz | 61.6 deg at 3.04 MHz | 62.3 deg at 4.07 MHz |
-| ff_hot | no rest point | 62.4 deg at 2.58 MHz | 69.8 deg at 2.74 MHz |
+| loop_gain_root | 73.3 deg at 1.73 MHz (ff_high) | 71.6 deg at 0.67 MHz (ff_high) | 73.1 deg at 1.63 MHz (ff_high) |
+| loop_loss_root | 72.3 deg at 1.67 MHz (I0 = 2 uA) | 72.7 deg at 1.83 MHz (I0 = 2 uA) | 72.1 deg at 1.55 MHz (I0 = 2 uA) |
+| loop_input_root | 75.7 deg at 0.78 MHz (+150 mV) | 76.9 deg at 0.86 MHz (+150 mV) | 74.7 deg at 0.66 MHz (+150 mV) |
+| loop_q_root | 73.4 deg at 1.28 MHz (J = 0.45 uA) | 72.9 deg at 1.39 MHz (J = 0.45 uA) | 73.5 deg at 1.22 MHz (J = 0.45 uA) |
 
-The measured crossovers sit 15 to 30% under the estimates and the margins about 5 degrees under them, because the estimate leaves out the A node (the INB diode, which the pair's gate capacitance drags along with S) and the sink's gate-drain capacitance.
+The gain root at rest reads 76.7, 73.4 and 75.5 degrees at 0.69, 1.53 and 1.92 MHz at tt for I0 of 0.2, 0.9 and 2 uA, against the estimates of 1.0, 3.5 and 5.1 MHz above. The estimate takes the a input as held, while in the core it is the squarer/divider's output diode, which the pair's gate capacitance drags along with S, so the measured crossovers sit at 40 to 70% of the estimates and the margins about 12 degrees above the rule's 60. The uncompensated nodes took 13 to 18 degrees at the crossovers, inside the 30 that the rule allows, which leaves room for the extracted wiring.
+
+The first cut's sink of W = 1, L = 2 and 0.1 pF gave −8.8 degrees at 15.5 MHz at tt on the same kind of deck with the state free at AC.
