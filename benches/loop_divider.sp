@@ -2,13 +2,17 @@ loop_divider: loop gain of the state core's squarer/divider, opened at its sink'
 
 * Each case sets I0 and the input, which arrives either as x2 through state twins (i1, state 1)
 * or as the state-2 sum through the sum diode's copies (isum, state 2). With xs = 0 the state node
-* is held where the net current into it is zero; otherwise where a state twin carries xs, as at a
-* peak of the tone.
+* is held where the net current into it falls through zero, at the crossing whose state current is
+* nearest the input (the dead state near 0.85 V is another such crossing), or where that current is
+* least if no crossing lies within a factor of two; otherwise where a state twin carries xs, as at
+* a peak of the tone.
 .param i0 = 0.88u
 .param xs = 0
 .param i1 = 0
 .param isum = 0.5u
 .csparam xs = {xs}
+.csparam i1 = {i1}
+.csparam isum = {isum}
 
 * SUPPLY AND VL
 * VL comes from 0.40 V through 30 Ohm, the output impedance of the whole filter's regulator.
@@ -71,8 +75,34 @@ if xs > 0
   dc vhold 0.6 1.6 0.002
   meas dc vwork when i(vstate)=$&xs
 else
-  dc vhold 0.8 1.6 0.005
-  meas dc vwork when vhold#branch=0 fall=1
+  dc vhold 0.6 1.6 0.005
+  let inet = vhold#branch
+  let vsweep = v(hold)
+  let twin = i(vstate)
+  let ideal = $&i1 + $&isum
+  let vwork = vsweep[0]
+  let least = abs(inet[0])
+  let k = 1
+  while k < length(inet)
+    if abs(inet[k]) < least
+      let least = abs(inet[k])
+      let vwork = vsweep[k]
+    end
+    let k = k + 1
+  end
+  let nearest = 1
+  let k = 1
+  while k < length(inet)
+    if inet[k - 1] >= 0 & inet[k] < 0
+      let share = inet[k - 1] / (inet[k - 1] - inet[k])
+      let away = abs(twin[k - 1] + (twin[k] - twin[k - 1]) * share - ideal) / ideal
+      if away < nearest
+        let nearest = away
+        let vwork = vsweep[k - 1] + (vsweep[k] - vsweep[k - 1]) * share
+      end
+    end
+    let k = k + 1
+  end
 end
 alter vhold dc = $&vwork
 op
