@@ -3,8 +3,9 @@ loop_divider: loop gain of the state core's squarer/divider, opened at its sink'
 * Each case sets I0 and the input, which arrives either as x2 through state twins (i1, state 1)
 * or as the state-2 sum through the sum diode's copies (isum, state 2). With xs = 0 the state node
 * is held where the net current into it falls through zero, at the crossing whose state current is
-* nearest the input (the dead state near 0.85 V is another such crossing), or where that current is
-* least if no crossing lies within a factor of two; otherwise where a state twin carries xs, as at
+* nearest the input (the dead state near 0.85 V is another such crossing). If no crossing has a
+* state current within a factor of two of the input, as at ff_hot with I0 at 0.2 uA, the state is
+* held where a state twin carries the input. With xs set, it is held where a twin carries xs, as at
 * a peak of the tone.
 .param i0 = 0.88u
 .param xs = 0
@@ -81,24 +82,27 @@ else
   let twin = i(vstate)
   let ideal = $&i1 + $&isum
   let vwork = vsweep[0]
-  let least = abs(inet[0])
+  let least = abs(twin[0] - ideal)
   let k = 1
   while k < length(inet)
-    if abs(inet[k]) < least
-      let least = abs(inet[k])
+    if abs(twin[k] - ideal) < least
+      let least = abs(twin[k] - ideal)
       let vwork = vsweep[k]
     end
     let k = k + 1
   end
-  let nearest = 1
+  let nearest = ln(2)
   let k = 1
   while k < length(inet)
     if inet[k - 1] >= 0 & inet[k] < 0
       let share = inet[k - 1] / (inet[k - 1] - inet[k])
-      let away = abs(twin[k - 1] + (twin[k] - twin[k - 1]) * share - ideal) / ideal
-      if away < nearest
-        let nearest = away
-        let vwork = vsweep[k - 1] + (vsweep[k] - vsweep[k - 1]) * share
+      let ratio = (twin[k - 1] + (twin[k] - twin[k - 1]) * share) / ideal
+      if ratio > 0
+        let away = abs(ln(ratio))
+        if away < nearest
+          let nearest = away
+          let vwork = vsweep[k - 1] + (vsweep[k] - vsweep[k - 1]) * share
+        end
       end
     end
     let k = k + 1
