@@ -1,0 +1,78 @@
+# Loop budget of the squarer/divider
+
+The squarer/divider holds I4 − I2 at its input current with one local loop. The sink XMS, driven from X below the blocking diode XMD, takes the floating source node PU. PU moves the pair M2 directly and the divisor diode PED with it, PED drives M4, and the mirror node N4 copies I4 back into IN, where it meets the input and the M2 current. X together with IN is the integrating node, so it carries the compensation. PU, PED and N4 are the uncompensated nodes, and IN becomes a fourth one when it has its own capacitor (XCI), because the I4 current then reaches X only through the 1/gm of XMD.
+
+The figures below come from an ngspice operating point of the loop_divider and loop_divider_q decks, with 30 fF of wiring on each loop node as the decks add it. The loop gain was read with benches/loop_gain.py on the same decks.
+
+## Loop nodes
+
+The pole of PU is set by the pair's gm against the capacitance of PU and PED together, since PED rides on PU through the divisor diode below the PED pole. PED and N4 lie on the I4 path only, which carries 0.65 to 0.70 of the loop transconductance in a state core (0.38 in the Q path), so their phase at the crossover is taken on that share. Capacitances include the 30 fF of wiring, and IN is given without XCI.
+
+| Node | Conductance | tt, I0 = 0.2 uA | tt, worst case | ff_hot, I0 = 0.2 uA |
+|---|---|---|---|---|
+| PU (with PED) | gm of M2 pair | 7.36 uS, 148 fF, 7.9 MHz | 5.65 uS, 146 fF, 6.2 MHz | 5.15 uS, 142 fF, 5.8 MHz |
+| PED | gm of M3 pair | 10.7 uS, 116 fF, 14.7 MHz | 9.36 uS, 115 fF, 12.9 MHz | 8.88 uS, 114 fF, 12.4 MHz |
+| N4 | gm of XP4 | 16.7 uS, 387 fF, 6.9 MHz | 15.0 uS, 380 fF, 6.3 MHz | 13.3 uS, 384 fF, 5.5 MHz |
+| IN behind XMD | gm of XMD | 19.6 uS, 40 fF, 78 MHz | 12.4 uS, 40 fF, 50 MHz | 11.0 uS, 39 fF, 45 MHz |
+| X and IN | gm of XMS | 23.4 uS at 2.69 uA | 21.0 uS at 2.19 uA | 18.8 uS at 2.03 uA |
+
+The worst tt case is s2_ss_i2_min, the state-2 trough of the tone, where M2 carries least. The ff_hot case holds the state where a twin carries the input, because that corner has no rest crossing at the bottom of the I0 range. With XCI in place IN has 150 fF and its pole falls to 12 to 21 MHz.
+
+Today X has 0.1 pF (XCX) and IN 0.1 pF (XCI), 0.31 pF with the devices and wiring, and the loop's gain-bandwidth is gm(XMS)·(gm2 + gm4)/gm2 over that, 32 to 36 MHz. The four N4 gates (four W = 4, L = 4 PMOS, 356 fF) and the pair at PU therefore sit below the crossover, which the bench finds at 8.75 MHz with 3.8 degrees at tt.
+
+## Crossover and phase
+
+The uncompensated nodes take the following phase at a chosen crossover, from the poles above (tt worst case and ff_hot at the bottom of the I0 range).
+
+| Crossover | PU | PED | N4 | IN | Sum, tt worst | Sum, ff_hot |
+|---|---|---|---|---|---|---|
+| 1.0 MHz | 9.2 | 3.1 | 6.2 | 0.8 | 19.3 | 21.1 |
+| 1.5 MHz | 13.7 | 4.6 | 9.2 | 1.2 | 28.6 | 31.2 |
+| 2.0 MHz | 18.0 | 6.1 | 12.1 | 1.6 | 37.7 | 41.0 |
+| 2.5 MHz | 22.1 | 7.5 | 14.7 | 2.0 | 46.3 | 50.2 |
+
+The 30 degree budget is met with a crossover of about 1.5 MHz, with PU and N4 near 4 times the crossover and PED near 8 times. The N4 gates set the mirror accuracy that the output difference depends on, and the M2 and M4 units are fixed by mismatch and noise, so neither pole can move much. Only a conductance added at PU raises the PU pole, and it also divides the loop gain by (gm2 + G)/gm2.
+
+Reaching 1.5 MHz with capacitance alone takes about 7 pF on X, or about 2 pF with the loop gain halved at PU and XMS run at half its gm (attempt 2 below).
+
+## What the whole filter allows
+
+The budget above is not the binding limit. X has to swing by the sink's signal current over gm(XMS), and the compensation capacitor draws jωC·ΔV(X) from the input sum. To first order this error is (f/GBW)·ΔI(XMS)·(gm2 + gm4)/(gm2 + G) at the signal frequency, whatever mixture of capacitance and gm gives the gain-bandwidth. At the operating point of the ac bench the sink's signal current is 3.9 uA per volt of input in state 1 and 5.3 uA in state 2, of which the divisor d gives 2.7 and 3.5 uA. The divider's output is a small difference of large currents, so an error of a few percent at IN moves f0 and Q by tens of percent.
+
+We measured this with the whole filter at tt (`signoff sim signoff/obetra.toml ac --corner tt --samples 0`), changing only the capacitor on X and removing XCI.
+
+| Capacitor on X | I0 from the tune | f0 | q | g0 | Outputs | Peaking |
+|---|---|---|---|---|---|---|
+| 0.1 pF and XCI (today) | 0.870 uA | 79.91 kHz | 0.916 | 5.688 uS | 5 | 13.83 |
+| 0.1 pF | 0.902 uA | 79.71 kHz | 0.909 | 5.685 uS | 5 | 6.29 |
+| 0.4 pF | 0.844 uA | 80.02 kHz | 0.917 | 5.690 uS | 5 | 8.10 |
+| 1 pF | 0.736 uA | 80.11 kHz | 0.938 | 5.706 uS | 4 | 2.62 |
+| 2 pF | 0.566 uA | 77.93 kHz | 0.989 | 5.760 uS | 1 | 1.68 |
+
+With 2 pF on the state dividers only, at the fixed I0 of 0.87 uA, f0 rose to 97.4 kHz and Q to 0.996. With 2 pF on the Q-path divider only, f0 was 82.0 kHz and Q 0.897. The state dividers are the sensitive ones, and the tune hides their f0 shift by lowering I0, which takes the bottom of the I0 range.
+
+A loop that meets the 60 degree rows has its gain-bandwidth near 1.5 to 2.5 MHz, 15 to 20 times below today's. Even with the divisor's share of the sink current cancelled (attempt 2), that error equals several picofarads on today's X, well past the 1 pF where the filter already loses an output, so the two requirements cannot both be met inside this cell at today's Iin/d.
+
+## Attempts
+
+Each attempt was run with loop_gain.py on the decks and netlist that `signoff sim` builds, at tt, then ss_cold and ff_hot. The Q path was run through `signoff sim ... loop_divider_q`.
+
+| Attempt | Change | loop_divider tt / ss_cold / ff_hot | loop_divider_q tt / ss_cold / ff_hot | ac at tt |
+|---|---|---|---|---|
+| today | | 3.8° at 8.75 MHz / 8.1° at 9.2 MHz / not measurable | 42.4° / 41.9° / not measurable | q 0.916, 5 outputs |
+| 1 | XCI removed, 2 pF on X, 200 kOhm from PU to VL | 58.3° at 2.65 MHz / 65.5° at 2.43 MHz / not measurable | 75.0° / 77.3° / 73.0° | no working point |
+| 2 | XCI removed, 2 pF on X, two triode units at PU, XMS L = 4, XMD W = 12 | 70.9° at 1.50 MHz / 77.0° at 1.18 MHz / 68.5° at 1.17 MHz, one case refused | 81.8° / 84.3° / 79.9° | q 1.315, 0 outputs |
+| 3 | as 2 with 1 pF on X | 57.1° at 2.63 MHz / not run / not run | 74.2° / not run / not run | q 1.007, 0 outputs |
+
+- Attempt 1 lifted the PU pole with a resistor from PU to VL (5 uS). It met 60 degrees at ss_cold but not at tt. At ff_hot, s2_ff_i2_min showed a loop gain of −310 at DC: M2 sat 7 mV above its saturation voltage, and its output conductance closed a positive inner loop through PU and M4. In the whole filter the resistor clamps PU to within I0/2·R of VL when a divider has collapsed, so the pull-up can no longer restart it, and the ac bench's operating point fell into the dead state of state 2.
+- Attempt 2 took the conductance from two units at Y with their drains on PU, in triode at about 0.1 V. Their conductance follows the divisor, their current never exceeds d, so XMS stays on, and they are off in a dead state, so the restart keeps working. They also cancel the divisor's share of the sink's signal current under the square law. XMS at L = 4 and XMD at W = 12 gave M2 70 mV of margin at ff_hot and XP2 85 mV at ss_cold. The loop met every measured case at all three corners. At ff_hot the case s1_i0_min was refused by loop_gain.py: its dominant pole is at 3 Hz, so the phase at the 10 kHz start of the sweep is −90.1 degrees and the sign test fails, while a sweep from 1 Hz shows 103 dB and about 75 degrees at 1.2 MHz. The whole filter lost its response (the f0 and Q shift of the table, worse because the crossover fell to 1.5 MHz), and the headroom row counts the triode units as saturated devices (−273 mV).
+- Attempt 3 halved the capacitor to speed the loop up again, fell below 60 degrees at tt, and still left the filter at q 1.007 with no output within its tolerance.
+
+At ff_hot today's loop_divider is not measurable either, because s1_i0_min shows a loop gain of −86 at 10 kHz (the same M2 inner loop), and loop_divider_q's q_j_min one of −665.
+
+## What is needed
+
+- The state dividers can be slowed only together with the filter's own compensation. A trial with 2 pF on the state dividers and the lead resistor at L = 14 instead of 7 gave Q 0.890 at a fixed I0 (f0 94.9 kHz, which the tune would take back through I0). With attempt 2 the lead resistor had to go to L = 21 for Q 1.003, and the tune then no longer reached 80 kHz.
+- A larger Iin/d lowers the leverage of the input error on the output and is the fix the architecture already names.
+- A loop whose error at f0 falls faster than 1/f (a gain stage between X and the sink with its capacitor and zero on its own node) would take the compensation current off the input sum, at the cost of a bias current and one more node.
+- loop_gain.py should judge the sign of the loop gain from the phase near −90 degrees as well, so that a loop with a dominant pole below 10 kHz is not refused, and the headroom check needs a class for devices that are meant to run in triode if that conductance is used.
