@@ -64,7 +64,7 @@ Each attempt was run with loop_gain.py on the decks and netlist that `signoff si
 | 2 | XCI removed, 2 pF on X, two triode units at PU, XMS L = 4, XMD W = 12 | 70.9° at 1.50 MHz / 77.0° at 1.18 MHz / 68.5° at 1.17 MHz, one case refused | 81.8° / 84.3° / 79.9° | q 1.315, 0 outputs |
 | 3 | as 2 with 1 pF on X | 57.1° at 2.63 MHz / not run / not run | 74.2° / not run / not run | q 1.007, 0 outputs |
 
-- Attempt 1 lifted the PU pole with a resistor from PU to VL (5 uS). It met 60 degrees at ss_cold but not at tt. At ff_hot, s2_ff_i2_min showed a loop gain of −310 at DC: M2 sat 7 mV above its saturation voltage, and its output conductance closed a positive inner loop through PU and M4. In the whole filter the resistor clamps PU to within I0/2·R of VL when a divider has collapsed, so the pull-up can no longer restart it, and the ac bench's operating point fell into the dead state of state 2.
+- Attempt 1 lifted the PU pole with a resistor from PU to VL (5 uS). It met 60 degrees at ss_cold but not at tt. At ff_hot, s2_ff_i2_min showed a loop gain of −310 at DC. The drain of M2 was only 7 mV above its saturation voltage there, and its output conductance closed a positive inner loop through PU and M4. In the whole filter the resistor clamps PU to within I0/2·R of VL when a divider has collapsed, so the pull-up can no longer restart it, and the ac bench's operating point fell into the dead state of state 2.
 - Attempt 2 took the conductance from two units at Y with their drains on PU, in triode at about 0.1 V. Their conductance follows the divisor, their current never exceeds d, so XMS stays on, and they are off in a dead state, so the restart keeps working. They also cancel the divisor's share of the sink's signal current under the square law. XMS at L = 4 and XMD at W = 12 gave M2 70 mV of margin at ff_hot and XP2 85 mV at ss_cold. The loop met every measured case at all three corners. At ff_hot the case s1_i0_min was refused by loop_gain.py: its dominant pole is at 3 Hz, so the phase at the 10 kHz start of the sweep is −90.1 degrees and the sign test fails, while a sweep from 1 Hz shows 103 dB and about 75 degrees at 1.2 MHz. The whole filter lost its response (the f0 and Q shift of the table, worse because the crossover fell to 1.5 MHz), and the headroom row counts the triode units as saturated devices (−273 mV).
 - Attempt 3 halved the capacitor to speed the loop up again, fell below 60 degrees at tt, and still left the filter at q 1.007 with no output within its tolerance.
 
