@@ -26,8 +26,8 @@ XM4b N4 PED VL VL sky130_fd_pr__nfet_01v8_lvt W=0.6 L=7 nf=1 ; twin of M2b
 * I2 - I4 EQUALS THE INPUT
 XP4 N4 N4 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ; as XPD
 XP2 IN N4 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ; copies I4 into IN, where the input current is summed
-XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 ; 0.1 pF dominant pole on the sink's gate, as in square_root
-XCI IN VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 ; 0.1 pF on the input node, which with the blocking diode made a second slow pole; without it a 1 uA kick left a 0.5 V limit cycle
+XRX X XZ VSS sky130_fd_pr__res_high_po_0p35 L=44 ; 45 kOhm, its zero near 3 MHz lets the loop cross at 6.5 to 11 MHz past the PU and N4 poles
+XCX XZ VSS sky130_fd_pr__cap_mim_m3_1 W=24.3 L=24.3 ; 1.2 pF, the loop's one compensated node; a larger one draws its charging current from the input sum and moves f0 and Q
 XMS PU X VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ; sink of the floating source node, driven from below the blocking diode, so a collapsed IN turns it off and the pull-up at PU restarts the loop
 
 * OUTPUT I2 + I4 - 2d INTO A UNIT DIODE
