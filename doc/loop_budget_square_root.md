@@ -2,13 +2,23 @@
 
 The square_root cell closes one local loop. The sink XMS, driven from N2, sets the floating source node S. S feeds back to N2 on two paths: through the pair M2a/b as a common-gate stage, and through the b diode M3, whose gate B follows S, into the twin pair M4a/b and the mirror XP4/XP2. Both paths pull N2 the same way, so the loop gain is
 
-    T(s) = gm_MS · (gm_2 + gm_4 · H(s)) / (gm_2 · s · C_N2) · 1 / (1 + s/p_S)
+    T(s) = gm_MS · Z_N2(s) · (gm_2 + gm_4 · H(s)) / gm_2 · 1 / (1 + s/p_S)
 
-where H(s) holds the B and N4 nodes of the mirror path. At low frequency the two paths carry equal shares (gm_2 ≈ gm_4), so the B and N4 poles act on half the gain. N2 is the compensated node. S, B and N4 are the uncompensated nodes, and the plan gives them at most 30 degrees together at the crossover.
+where H(s) holds the B and N4 nodes of the mirror path and Z_N2 is the impedance of the compensated node. At low frequency the two paths carry equal shares (gm_2 ≈ gm_4), so the B and N4 poles act on half the gain. S, B and N4 are the uncompensated nodes.
+
+The second cut compensates N2 with a series R-C to ground, XRZ (res_high_po_0p35, L = 29 um, about 30 kOhm) and XCN (cap_mim_m3_1, 22.2 × 22.2 um, 1 pF):
+
+    Z_N2(s) = (1 + s·R·C) / (s·C)      zero at f_z = 1 / (2π·R·C) ≈ 5.3 MHz
+
+Below the zero the loop integrates with a gain-bandwidth of gm_MS·(gm_2 + gm_4)/(gm_2·2π·C). Above it N2 looks like R, the loop gain flattens at gm_MS·R·(gm_2 + gm_4)/gm_2, and the S, B and N4 poles bring it through 0 dB. The phase rule of the plan then reads: at the crossover f_c,
+
+    −90° + atan(f_c/f_z) − (phase of S, B and N4 at f_c) ≥ −120°
+
+so the uncompensated nodes may take 30 degrees plus the zero's lead.
 
 ## Nodes
 
-Figures from an ngspice operating point of the loop_gain_root deck (state 2 at rest, 30 fF of wiring on S, N2, N4 and B), read for the gain root, whose sink-to-pair gm ratio is the largest of the instances. C of S counts the pair's gate-source capacitance, C of B its grounded part plus the M3 and M3h gates that S bootstraps (which also give the zero).
+Figures from an ngspice operating point of the loop_gain_root deck (state 2 at rest, 30 fF of wiring on S, N2, N4 and B), read for the gain root, whose sink-to-pair gm ratio is the largest of the instances. C of S counts the pair's gate-source capacitance, C of B its grounded part plus the M3 and M3h gates that S bootstraps (which also give the zero). They were read with the sink at W = 2, L = 1 (the first draft of this cut); the second cut's sink of W = 1, L = 2 changes only its drain junction on S (0.29 against 0.58 um² of junction area), well under 1 fF.
 
 | Corner, I0 | Node | gm | C | Pole |
 |---|---|---|---|---|
@@ -28,40 +38,39 @@ Figures from an ngspice operating point of the loop_gain_root deck (state 2 at r
 | | B | 7.9 uS | 76 + 42 fF | 10.6 MHz (zero 30.0 MHz) |
 | | N4 | 11.8 uS | 117 fF | 16.0 MHz |
 
-The B node is the slowest at every point, and its pole falls to about 4 MHz at the bottom of the I0 range at every corner, because the b diode carries only I0 there and drives four unit gates plus its wiring. The units stay at W = 0.6, L = 7 for matching, so B cannot be made faster, and the crossover has to sit near a quarter of it.
+The B node is the slowest at every point, and its pole falls to about 4 MHz at the bottom of the I0 range at every corner, because the b diode carries only I0 there and drives four unit gates plus its wiring. The units stay at W = 0.6, L = 7 for matching and noise, so B cannot be made faster.
 
 ## Crossover
 
-In the first cut, 0.1 pF on N2 and a sink of W = 1, L = 2 (25 uS at 0.9 uA) put the crossover near 15 MHz, above every uncompensated pole, so the gain root had −9 degrees of margin with the wiring (loop_gain_root at tt). The crossover is gm_MS · (gm_2 + gm_4) / (gm_2 · 2π · C_N2). For the phase rule it must stay near 1 MHz at the bottom of the range and near 3.5 MHz at 0.9 uA, which needs about 4 pF on N2 with the sink of the second cut.
+At the bottom of the I0 range at tt the operating point of the same deck gives the second cut's sink gm_MS = 13.4 uS at 1.03 uA, and gm_2 ≈ gm_4 ≈ 2.9 uS a unit. With R = 30 kOhm the flat loop gain above the zero is gm_MS·R·2 ≈ 0.80, so the loop crosses near the zero, where the S, B and N4 poles have already started to take the gain down. Evaluating T(s) above with the node table (the B zero included, B and N4 on half the gain, N2's own device capacitance left out beside the 1 pF):
 
-| Corner, I0 | gm_MS | C_N2 | Crossover, estimate | Phase of S, B and N4 at it |
+| Corner, I0 | f_c, estimate | Lead of the zero | Phase of S, B and N4 | Margin, estimate |
 |---|---|---|---|---|
-| tt, 0.2 uA | 12.7 uS | 3.9 pF | 1.0 MHz | −20 deg |
-| tt, 0.9 uA | 46 uS | 4.2 pF | 3.5 MHz | −24 deg |
-| tt, 2 uA | 70 uS | 4.3 pF | 5.1 MHz | −26 deg |
-| ff_hot, 0.2 uA | 17.8 uS | 3.9 pF | 1.5 MHz | −19 deg |
-| ff_hot, 2 uA | 63 uS | 4.3 pF | 4.7 MHz | −25 deg |
-| ss_cold, 0.2 uA | 20.2 uS | 4.2 pF | 1.5 MHz | −16 deg |
-| ss_cold, 2 uA | 82 uS | 4.4 pF | 5.9 MHz | −25 deg |
+| tt, 0.2 uA | 3.15 MHz | 31 deg | −51 deg | 70 deg |
+
+The uncompensated nodes take 51 degrees, more than the plain rule's 30 but inside the 30 degrees plus the zero's lead that the rule allows with a lead zero. The capacitor sets the low-frequency gain and the resistor the flat gain, so the two are chosen apart: C keeps the loop's gain high up to the zero, R puts the crossover where the poles leave 60 degrees. The other ends and corners were not estimated; the benches below measure them.
 
 ## Sizing
 
-- XCNa and XCNb, two nfet_01v8 gate capacitors of 600 um² each (about 3.9 pF), replace the 0.1 pF MIM unit. A MIM capacitor of that size would take four times the area. N2 sits at 0.9 to 1.3 V, so the gates stay inverted over the I0 range.
-- XMS goes from W = 1, L = 2 to W = 2, L = 1. At the top of the range it carries 6.5 uA (the pair's current and both b currents) with S near 0.24 V, and the first cut left it in triode there. The wider sink raises gm_MS by about 1.8, which the capacitor above already counts.
+- XRZ and XCN, 30 kOhm and 1 pF (493 um² of MIM), replace the first cut's 0.1 pF MIM unit. A plain capacitor that meets the rule at the bottom of the range (about 4 pF, tried as two nfet_01v8 gate capacitors in the first draft of this cut) put the crossovers at 0.7 to 1.9 MHz, and the whole filter then resonated at 2.5 to 4 MHz (design failure notes). The R-C lead lets the loops cross at 2.5 to 8 MHz with equal margin.
+- XMS stays at W = 1, L = 2. A sink of W = 2, L = 1 keeps the gain root's sink saturated at the top of the I0 range, but it lowers N2 in every instance, and the loss root's pair then had −8 to +10 mV of drain room at the bottom of the range and its opened loop a right-half-plane pole.
 - No device is added to the loop path, and no cascode.
-- A series resistor in N2's capacitor (a lead zero) gave more margin at 0.9 and 2 uA but less at 0.2 uA, where the poles have moved down and the zero has not, so it was left out.
 
 ## Measured
 
-Each loop bench opens the sink's gate and reads the return ratio by double injection, with 30 fF on every loop node and the state held at DC and AC where a state twin carries the case's current (`signoff sim signoff/obetra.toml BENCH --corner CORNER --samples 0`, one run a bench and corner on this landing's schematic). The worst case of each bench, phase margin and crossover:
+Each loop bench opens the sink's gate and reads the return ratio by double injection, with 30 fF on every loop node and the state held at DC and AC where a state twin carries the case's current. One run a bench and corner on the second cut's schematic (`signoff sim signoff/obetra.toml BENCH --corner CORNER --samples 0`). Worst case, phase margin and crossover:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| loop_gain_root | 73.3 deg at 1.73 MHz (ff_high) | 71.6 deg at 0.67 MHz (ff_high) | 73.1 deg at 1.63 MHz (ff_high) |
-| loop_loss_root | 72.3 deg at 1.67 MHz (I0 = 2 uA) | 72.7 deg at 1.83 MHz (I0 = 2 uA) | 72.1 deg at 1.55 MHz (I0 = 2 uA) |
-| loop_input_root | 75.7 deg at 0.78 MHz (+150 mV) | 76.9 deg at 0.86 MHz (+150 mV) | 74.7 deg at 0.66 MHz (+150 mV) |
-| loop_q_root | 73.4 deg at 1.28 MHz (J = 0.45 uA) | 72.9 deg at 1.39 MHz (J = 0.45 uA) | 73.5 deg at 1.22 MHz (J = 0.45 uA) |
+| loop_gain_root | 71.9 deg at 5.37 MHz (ss_low) | 78.8 deg at 6.33 MHz (ss_low) | 66.5 deg at 5.13 MHz (ss_low) |
+| loop_loss_root | 79.4 deg at 2.62 MHz (I0 = 0.2 uA) | 87.0 deg at 2.86 MHz (I0 = 0.2 uA) | 73.1 deg at 2.35 MHz (I0 = 0.2 uA) |
+| loop_input_root | 69.6 deg at 2.58 MHz (−150 mV) | 74.7 deg at 2.57 MHz (−150 mV) | 63.4 deg at 2.67 MHz (−150 mV) |
+| loop_q_root | 66.3 deg at 5.15 MHz (J = 0.45 uA) | 69.2 deg at 5.68 MHz (J = 0.45 uA) | 61.8 deg at 5.15 MHz (J = 0.45 uA) |
 
-The gain root at rest reads 76.7, 73.4 and 75.5 degrees at 0.69, 1.53 and 1.92 MHz at tt for I0 of 0.2, 0.9 and 2 uA, against the estimates of 1.0, 3.5 and 5.1 MHz above. The estimate takes the a input as held, while in the core it is the squarer/divider's output diode, which the pair's gate capacitance drags along with S, so the measured crossovers sit at 40 to 70% of the estimates and the margins about 12 degrees above the rule's 60. The uncompensated nodes took 13 to 18 degrees at the crossovers, inside the 30 that the rule allows, which leaves room for the extracted wiring.
+The gain root at rest reads 73.2, 78.2 and 97.7 degrees at 3.05, 6.73 and 4.26 MHz at tt for I0 of 0.2, 0.9 and 2 uA, against the estimate of 3.15 MHz and 70 degrees at the bottom. Most cases open in the third quadrant: with the sink's gate held, N2 has a negative conductance (the pair and the mirror path pull it the same way), so the opened circuit has one right-half-plane pole, and the loop is stable when it crosses 0 dB with margin (tests of loop_gain.py).
 
-The first cut's sink of W = 1, L = 2 and 0.1 pF gave −8.8 degrees at 15.5 MHz at tt on the same kind of deck with the state free at AC.
+The first cut's sink of W = 1, L = 2 with 0.1 pF gave −8.8 degrees at 15.5 MHz at tt on the same kind of deck with the state free at AC, and the first draft of this cut (3.9 pF of gate capacitance, sink W = 2, L = 1) 72 to 77 degrees at 0.67 to 1.83 MHz.
+
+## Inside the whole filter
+
+The benches hold the states; in the whole filter the root's a input and output are not held. A scratch run at tt, with the squarer/divider of the first R-C draft (1.2 pF, 45 kOhm, N4 mirror at W = L = 4), opened each sink's gate inside the ac bench's deck (loop_gain.py's double injection on the whole filter at the tuned I0) and gave 62 degrees at 5.9 MHz for state 2's gain root, 86 degrees at 5.8 MHz for state 1's, 85 degrees at 4.3 to 4.6 MHz for the loss roots and about 40 degrees near 5.6 MHz for the Q path's root, whose return ratio shows a bump near 4 MHz. That bump and the outputs' peaking above 4·f0 come from the way the root forms its output (design failure notes, the peaking of the second cut).
