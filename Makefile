@@ -18,7 +18,7 @@ SOURCES := $(wildcard xschem/src/*.spice)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: netlist schematics check-schematics sim tune mc converter-sweep crossings model layout test check clean
+.PHONY: netlist schematics check-schematics sim tune mc mc-record converter-sweep crossings model layout test check clean
 
 # SCHEMATICS AND NETLISTS
 netlist: check-schematics $(NETLISTS)
@@ -62,6 +62,10 @@ tune: netlist
 
 mc: netlist
 	signoff sim $(CONFIG) mc --corner $(MC_CORNER) --samples 40 -j $(JOBS) $(if $(VDD),--at vdd=$(VDD))
+
+# The record of the last make mc run, from its sample logs, in doc/mismatch_CORNER.md.
+mc-record:
+	$(PYTHON) benches/mc_record.py --name 'make mc MC_CORNER=$(MC_CORNER)' --output doc/mismatch_$(MC_CORNER).md
 
 # The converter's large-signal check at ss_cold, ff_cold and ff_hot, recorded in doc/converter_sweep.md.
 converter-sweep: netlist

@@ -146,3 +146,31 @@ The pole bench drives one extracted core at both ends of the I0 range.
 
 The benches now apply the IG0 and IT0 that the tune computes from the beta fitted at each corner. That moved g0 at ff_cold from 8.11 to 5.88 uS and gave ss_hot a biquad (q 0.896, g0 5.18 uS, 4 outputs), but the converter pair's overdrive goes as sqrt(IG0/βc), so it falls to 0.062 V at ss_cold and 0.032 V at ff_cold against the 0.12 V floor (make converter-sweep). The pair's βc must be sized for the highest βu. g0 at ff_hot reads 6.74 uS against 6.5 uS, which comes from the low-pass DC gain error of the integrators there, not from IG0.
 
+
+## Second cut of the loops
+
+The second cut re-sized the loops of square_root and squarer_divider by a phase budget, on the schematic with 30 fF of wiring on every loop node (loop budgets of square_root and of the squarer/divider). What failed on the way:
+
+- Loop benches that left the state free at AC read the first cut's gain root at −8.8 degrees and moved with whatever the state did. The benches now hold the state at DC and AC where a twin carries the case's current.
+- loop_gain.py refused most root cases: with the sink's gate held, N2 has a negative conductance, so the opened circuit has a right-half-plane pole and the return ratio starts in the third quadrant above 0 dB. Such a loop circles −1 once counter-clockwise and is stable if it crosses 0 dB with margin; loop_gain.py now reads it so, with tests of the rule.
+- Plain capacitors. 3.9 pF of nfet_01v8 gate capacitance on each root's N2 and a sink of W = 2, L = 1 met 72 to 77 degrees in every root bench, but the crossovers fell to 0.7 to 1.9 MHz and the whole filter then resonated at 2.5 to 4 MHz: the state sums, the lead resistors and the Q path close loops around the slow local loops. The same on the divider (attempts 1 to 3 of its budget) cost the filter its response, because X's capacitor draws its current from the input sum. Fix: a series R-C on each compensated node. The capacitor sets the loop's gain at low frequency, the resistor the flat gain above the zero, and the loops cross at 2.5 to 13 MHz with 60 degrees or more.
+- The shared sink. A square_root sink of W = 2, L = 1 kept the gain root's sink saturated at the top of the I0 range, but it lowers N2 in every instance, and the loss root's pair then had −8 to +10 mV of drain room at the bottom of the range, with a right-half-plane pole in its opened loop. The sink went back to W = 1, L = 2, and the top of the range is still short (headroom_top, pending).
+- The divider at ff_hot. The first R-C draft (1.2 pF, 45 kOhm) gave 60.4 and 65.5 degrees at tt and ss_cold but 53.2 at ff_hot (s2_i0_min, 4.9 MHz): the N4 pole (5.5 MHz there, four W = L = 4 PMOS gates) sat at the crossover. Scratch runs of the bench at ff_hot: the resistor alone from 25 to 65 kOhm gave 43 to 55.6 degrees; a sink of L = 3 or 4 gave 56 to 58.5, and with the N4 mirror at W = L = 3, 60.2 to 62. In the whole filter the L = 4 sink lifted X and IN until XP2 left saturation (−107 mV at tt, no biquad), and with a W = 12 blocking diode the filter ran but at g0 6.24 uS, q 1.09 and 2 outputs, as the N4 copies' drain voltages no longer matched. Fix: sink back at L = 2, N4 mirror at W = L = 3, blocking diode at W = 12, 1.5 pF with 45 kOhm: 63.2, 66.9 and 63.6 degrees, and at tt q 0.904, g0 5.60 uS and 5 outputs.
+
+## Peaking of the second cut
+
+The ac bench reads each output's largest magnitude above 4·f0 against g0 (peaking, at most 1.2). With the second cut it reads 2.29 at tt (the high-pass at 3.7 MHz; 3.23 with the first R-C draft). What was found, in scratch runs of the tt ac deck at its tuned I0 with parts added or changed:
+
+- The input current Ik itself rises: KP and KM, the input roots' outputs, are 2.1 times their low-frequency value at 3 MHz, and the high-pass, notch and all-pass carry Ik straight to their pins. A square_root forms its output as 2·I4 − Ia − Ib = 2·sqrt(Ia·Ib). Above its loop's crossover the sink's current holds, so S follows A, B follows S and I4 follows at once, while the loop has not yet corrected N2: the output then moves by 2β(va + 2vb) per volt of A against 2β·vb at low frequency, 2 + va/vb times more (an estimate from the square law). The rise is the cell's, not a loop's resonance, and every root in the signal path has it.
+- State 2 and the Q path add a response near 5 MHz (S2B 9.5 times, FB 20 times their low-frequency value). Opened inside the whole filter, state 2's divider loop has about 45 degrees and the Q path's root about 40 degrees, against 60 or more in their benches, where the states are held.
+
+Attempts, each measured on the whole filter at tt:
+
+1. The R-C lead of the first draft against the plain-capacitor draft: peaking from resonances at 2.5 to 4 MHz to 3.23 at 5.2 MHz, 5 outputs.
+2. A smaller state lead resistor (L = 3.5 and 1.75 um against 7): peaking 2.4 and 2.1, but Q rose and the filter lost outputs (the lead sets Q).
+3. A bypass capacitor on the I0 line (PI0): no change.
+4. 1.2 pF on the Ik diode, a pole near 1 MHz ahead of every output: peaking 1.115, met. But the pole adds 17 degrees at 4·f0, and the low-pass and band-pass were already 18 and 29 degrees behind the ideal biquad there (the local loops' delay, which the lead resistor corrects only at f0), so they fell outside the function check's 30 degrees (35 and 46) and the function row read 3 of 5. Not kept.
+5. An R-C low-pass on the gate of the root's output unit XM1h (poles at 0.5 to 2.1 MHz, ideal parts): peaking 1.9 to 2.7, Q fell. Not kept.
+6. Capacitors of 0.3 to 2 pF on FB, JB, JA, S1B, S2B, S2A, C1 and C2 (ideal parts, fixed I0): each moved the 5 MHz response or lowered the band-pass part (0.3 pF on S2B: band-pass 0.39 g0), but the high-pass stayed at 2.1 to 2.3 g0 from Ik's rise.
+
+The row needs either roots whose output does not rise above their loop's crossover (both output terms through the loop), or outputs with less delay at 4·f0, so that a pole on Ik fits in the function check's phase allowance. peaking stays listed with its best figure, 2.29 at tt.
