@@ -63,9 +63,9 @@ tune: netlist
 mc: netlist
 	signoff sim $(CONFIG) mc --corner $(MC_CORNER) --samples 40 -j $(JOBS) $(if $(VDD),--at vdd=$(VDD))
 
-# The record of the last make mc run, from its sample logs, in doc/mismatch_CORNER.md.
+# The record of the last make mc run, from its sample logs, in doc/mismatch_CORNER.md for the corner it ran at.
 mc-record:
-	$(PYTHON) benches/mc_record.py --name 'make mc MC_CORNER=$(MC_CORNER)' --output doc/mismatch_$(MC_CORNER).md
+	$(PYTHON) benches/mc_record.py --folder doc
 
 # The converter's large-signal check at ss_cold, ff_cold and ff_hot, recorded in doc/converter_sweep.md.
 converter-sweep: netlist

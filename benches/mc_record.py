@@ -82,16 +82,15 @@ def note(corner, samples, run_name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=RUN, help="the mc bench's folder of samples")
-    parser.add_argument("--name", default="make mc MC_CORNER=tt", help="the command that made the run, for the note")
-    parser.add_argument("--output", type=Path, help="write the note here instead of printing it")
+    parser.add_argument("--folder", type=Path, help="write the note to FOLDER/mismatch_CORNER.md, CORNER read from the samples")
     arguments = parser.parse_args(argv)
     try:
         corner, samples = read_run(arguments.run)
     except (RecordError, OSError, ValueError) as error:
         sys.exit(f"mc_record: {error}")
-    text = note(corner, samples, arguments.name)
-    if arguments.output:
-        arguments.output.write_text(text)
+    text = note(corner, samples, f"make mc MC_CORNER={corner}")
+    if arguments.folder:
+        (arguments.folder / f"mismatch_{corner}.md").write_text(text)
     else:
         print(text, end="")
 
