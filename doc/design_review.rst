@@ -178,3 +178,105 @@ Status says whether the test or run exists and what it showed in the sign-off ru
      - Not fixed. Capacitance on the divider's nodes that settles it slows the signal path until the function row fails; a weaker sink moves the working state; both are in the design failure notes. The whole filter's rows stay on the schematic.
      - The settle bench of the core's configuration: a 50 nA kick into the divider's input node, whose ringing from 3 to 4 us must stay under a tenth of that from 0.3 to 1 us (local_loop_settling).
      - settle_ratio 0.0013 to 0.0014 on the schematic and 1.15 (tt), 2.21 (ss_cold) and 1.23 (ff_hot) on the extraction, listed.
+   * - D1
+     - The extracted core oscillates (settle_ratio 1.15 at tt, 2.21 at ss_cold, 1.23 at ff_hot against 0.0013 on the schematic). On the schematic the divider's loop had 19 degrees, the gain root's 4 and the loss root's 25, and the extraction adds 97 to 166 fF on each loop node.
+     - serious
+     - Second cut of square_root and squarer_divider by a phase budget, with a series R-C on each compensated node (30 kOhm and 1 pF on the roots' N2; 45 kOhm and 1.5 pF on the divider's X), the divider's N4 mirror at W = L = 3 and its blocking diode at W = 12 (loop budgets of both cells). No device added to a loop path.
+     - Six loop benches by double injection with 30 fF on every loop node, each with a row of at least 60 degrees at tt, ss_cold and ff_hot. The kick bench on the extraction comes with the redrawn core.
+     - Loop rows met at all three corners: worst 63.2 (divider), 91.2 (Q divider), 66.5 (gain root), 73.1 (loss root), 63.4 (input root) and 61.8 degrees (Q root). The extraction of today's layout still rings (local_loop_settling 1.44 at tt, 5.04 at ff_hot), listed.
+   * - D2
+     - The layout script routes every net on its own metal3 track in each channel, so loop nodes run 100 to 230 um and the translinear quads are split over three rows.
+     - serious
+     - Comes with the redrawn core: one compact cluster per loop.
+     - A table of the loop nodes' capacitance from the extraction, generated, and the kick bench.
+     - comes later (the next issue); listed as drawn_core.
+   * - D3
+     - At tt the band-pass output was 8.3 % of g0 at 100 Hz, because the integrators' DC gains do not balance; the function row looks only from f0/4 up.
+     - serious
+     - The replica loss term comes later. The second cut's divider lowered the floor at tt.
+     - The ac bench prints the band-pass at f0/100 and the high-pass at f0/10 against g0 at every corner (bp_floor, hp_f0_10), figures now, rows with the replica.
+     - bp_floor 0.075 at tt, 0.067 at ss_hot, 0.075 at ff_hot, 0.140 at ff_cold; hp_f0_10 0.028 at tt.
+   * - D4
+     - Headroom at the top of the I0 range is −83 mV at tt, −236 mV at ss_hot and −174 mV at ff_hot (the gain root's sink), and narrowing the range recovers only 40 to 90 mV.
+     - serious
+     - Not fixed yet (see E5). A shared square_root sink of W = 2, L = 1 fixed the top but took the loss root's pair out of saturation at the bottom (design failure notes).
+     - headroom_top and headroom_bottom, with the gain root's b and sink overdrive at both ends printed by f0range.
+     - headroom_top −83.7 mV at tt, −236.6 mV at ss_hot, −174.8 mV at ff_hot, 44.1 mV at ff_cold; headroom_bottom 6.6 mV at tt; listed.
+   * - D5
+     - Power was 199.9 uW at tt, 0.05 % under the limit.
+     - moderate
+     - The second cut's dividers draw less at the tune point (I0 0.661 uA against 0.87 uA). The 180 uW aim and the replica's share (E4) are open.
+     - The power row and the ac bench's supply table by block.
+     - power met at 190.1 uW at tt; the aim is listed.
+   * - D6
+     - The mismatch row has given no value in two runs.
+     - moderate
+     - The 40 fixed seeds run at tt as a record while ss_cold has no biquad.
+     - ``make mc MC_CORNER=tt`` then ``make mc-record``, recorded in the mismatch note at tt.
+     - 11 of 40 samples pass at tt (Q 0.58 to 1.26, median f0 shift 10.7 %), far from 38; one sample has no biquad. Listed under the mismatch row.
+   * - D7
+     - make tune printed 21 figures with "_first" twins.
+     - moderate
+     - make tune prints the code pins, I0, I05, I06, IG0, IT0 and the fitted betas; VERBOSE=1 adds each code's capacitance and the first pass.
+     - A test of the default and verbose output of the tune report.
+     - done.
+   * - D8
+     - The wire loads of obetra.spice are three to ten times below what the extraction gives.
+     - moderate
+     - Every whole-filter bench adds 30 fF to each loop node of every square_root and squarer_divider that is not extracted. Per-net figures from the redrawn core's extraction come next.
+     - The loop benches and the whole-filter benches with those loads.
+     - 30 fF loads in place; per-net figures come later.
+   * - D9
+     - A dead state near 0.85 V at tt (three state crossings).
+     - moderate
+     - Not fixed yet (carried from C2 and C6).
+     - The state_sweep rows.
+     - state_crossings_c1 3 at tt, ss_hot and ss_cold; state_crossings_c2 5 at tt (3 before the second cut); listed.
+   * - D10
+     - On a fresh clone make sim and make tune failed at every bench, because state_core's schematic was the flattened netlist that only make layout writes.
+     - serious
+     - state_core's schematic is spice/state_core.spice, so every user target builds what it simulates from the netlists.
+     - .ci/run runs make tune first on its clean checkout.
+     - done; the CI run of this landing starts with make tune.
+   * - E1
+     - A rule of every other node at three times the crossover leaves about 41 degrees in the divider, and about 30 on the extraction.
+     - serious
+     - A phase budget: the uncompensated nodes take at most 30 degrees at the crossover, plus the lead of the compensation's zero where there is one (loop budgets).
+     - The per-loop phase margin rows on the schematic with 30 fF a node; the extraction's kick overshoot with the redrawn core.
+     - schematic rows met (D1); extraction comes later.
+   * - E2
+     - A 2 MHz crossover floor does not fit units sized for mismatch and noise.
+     - serious
+     - The translinear units stay at W = 0.6, L = 7; the crossover follows from each node's gm and C, and the lead zero carries the delay.
+     - Q at both ends of the I0 range and at every code, printed by f0range at every corner.
+     - at tt Q 1.198 at the bottom and 0.940 at the top of the I0 range (1.18 to 1.22 and 0.87 to 1.11 over the codes); 7.5 at the bottom at ff_hot, 1.32 at ff_cold; no value at ss_cold.
+   * - E3
+     - Cascoded mirrors in a loop free no capacitance and do not fit at 1.62 V.
+     - serious
+     - No cascode in any loop path.
+     - The headroom rows at 1.62 V and the loop rows.
+     - no cascode added; headroom 21.4 mV at ss_hot, no value at ss_cold; listed.
+   * - E4
+     - The replica loss term at today's currents would take the supply to about 243 uW.
+     - serious
+     - Not done yet: the dividers are not re-biased at a larger Iin/d, and the replica comes with the corners.
+     - The power row and the supply table.
+     - power 190.1 uW at tt without the replica; open.
+   * - E5
+     - Narrowing the I0 range cannot give the top headroom; the range stays near 9:1.
+     - serious
+     - Not done yet: the gain root needs its own I0/2 device and sink, as a shared sink fails the loss root at the bottom (design failure notes).
+     - headroom_top and headroom_bottom with the overdrives at both ends.
+     - as D4; listed.
+   * - E6
+     - At the tone's troughs the devices of the state-2 input keep 0.40 to 0.63 of their gm.
+     - moderate
+     - The loop benches hold the states at the tone's peaks at ss_cold and ff_cold.
+     - The cases ff_* and ss_* of the divider and state-core root benches.
+     - included in the loop rows (D1); the divider's worst tt case and the gain root's worst at every corner are such cases.
+   * - E7
+     - A 1 GH break at a high-impedance node misreads the crossover by up to 1.5 to 2 times.
+     - moderate
+     - Double injection at the sink's gate (loop_gain.py).
+     - The loop benches, with tests of loop_gain.py.
+     - done.

@@ -33,12 +33,12 @@ A plain capacitor on X has to bring the crossover near 1.5 MHz to meet the 30 de
 
 ## Measured
 
-Each loop bench opens the sink's gate and reads the return ratio by double injection, with 30 fF on every loop node (`signoff sim signoff/obetra.toml BENCH --corner CORNER --samples 0`, one run a bench and corner on the second cut's schematic). Worst case, phase margin and crossover:
+Each loop bench opens the sink's gate and reads the return ratio by double injection, with 30 fF on every loop node (`signoff sim signoff/obetra.toml BENCH --corner CORNER --samples 0`, one run a bench and corner on the second cut's schematic; the sign-off run of this landing gave the same figures). Worst case, phase margin and crossover:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| loop_divider | 63.2 deg at 12.9 MHz | 66.9 deg at 10.0 MHz | 63.6 deg at 5.54 MHz (s2_i0_min) |
-| loop_divider_q | 97.5 deg at 3.78 MHz | 101.7 deg at 4.68 MHz | 91.2 deg at 3.42 MHz |
+| loop_divider | 63.2 deg at 12.9 MHz (s1_ff_i2_min) | 66.9 deg at 10.0 MHz (s2_ss_i2_min) | 63.6 deg at 5.54 MHz (s2_i0_min) |
+| loop_divider_q | 97.5 deg at 3.78 MHz (q_j_min) | 101.7 deg at 4.68 MHz (q_j_min) | 91.2 deg at 3.42 MHz (q_j_min) |
 
 The first R-C draft (1.2 pF, 45 kOhm, N4 at W = L = 4, XMD at W = 4) gave 60.4, 65.5 and 53.2 degrees for loop_divider in the same benches, the first cut 3.8, 8.1 degrees and a refused ff_hot run.
 
