@@ -24,23 +24,21 @@ The leaf cells (converter, square_root, squarer_divider, capacitor_bank, state_b
 
 ## Results
 
-The figures below come from `signoff run signoff/obetra.toml`, which CI runs on every landing, on the schematics. The core is drawn, but with its extraction in place the filter oscillates near 5 MHz at tt, because the squarer/divider's local loop has too little phase margin for the wiring (design failure notes), so the whole filter is still simulated from the schematic, and the model is not built. tt is 1.8 V and 27 C, ss_cold 1.62 V and −40 C, ff_hot 1.98 V and 85 C, ss_hot 1.62 V and 85 C, ff_cold 1.98 V and −40 C. Each bench tunes the filter at its corner first (capacitor code and I0 for 80 kHz, IG0 and IT0 from the beta fitted there). At ss_cold the tune finds no biquad, so that corner gives no value.
-
-Every whole-filter bench now adds an estimated 30 fF of wiring to each loop node of every square_root and squarer_divider that is not extracted (`benches/wire_loads.py`), as a compact cluster layout would give them. The tables below were taken before those loads were added, and the sign-off run has not been repeated with them.
+The figures below come from `signoff run signoff/obetra.toml` (through `make check`) on this landing's schematics, with the second cut of the local loops and an estimated 30 fF of wiring on each loop node of every square_root and squarer_divider (`benches/wire_loads.py`), as a compact cluster layout would give them. The core is drawn, but today's layout routes every net in channels and loads its loop nodes with 100 to 230 fF, so its extraction still rings (local_loop_settling below) and the whole filter is simulated from the schematic; the model is not built. tt is 1.8 V and 27 C, ss_cold 1.62 V and −40 C, ff_hot 1.98 V and 85 C, ss_hot 1.62 V and 85 C, ff_cold 1.98 V and −40 C. Each bench tunes the filter at its corner first (capacitor code and I0 for 80 kHz, IG0 and IT0 from the beta fitted there). At ss_cold the tune finds no biquad, so that corner gives no value. Every figure is from the schematic.
 
 | Row | Limit | tt | ss_hot | ff_hot | ff_cold | ss_cold | Status |
 |---|---|---|---|---|---|---|---|
-| f0_bottom | at most 50 kHz | 34.0 kHz | 34.4 kHz | no value | 30.9 kHz | no value | pending |
-| f0_top | at least 100 kHz | 115.8 kHz | 104.6 kHz | 82.2 kHz | 111.6 kHz | no value | pending |
-| f0_top_stretch | at least 150 kHz (stretch) | 115.8 kHz | 104.6 kHz | 82.2 kHz | 111.6 kHz | no value | stretch, not met |
-| q | 0.8 to 1.25 | 0.910 | 0.862 | 0.859 | 0.921 | no value | pending |
-| g0 | 3.5 to 6.5 uS | 5.69 uS | 4.99 uS | 6.57 uS | 5.75 uS | no value | pending |
-| thd | at most 2 % | 1.41 % | 4.14 % | 11.9 % | 1.72 % | no value | pending |
-| function | 5 of 5 outputs | 5 | 3 | 4 | 4 | no value | pending |
+| f0_bottom | at most 50 kHz | 36.2 kHz | 38.7 kHz | 23.1 kHz | 31.5 kHz | no value | pending |
+| f0_top | at least 100 kHz | 146.8 kHz | 143.4 kHz | 96.1 kHz | 126.6 kHz | no value | pending |
+| f0_top_stretch | at least 150 kHz (stretch) | 146.8 kHz | 143.4 kHz | 96.1 kHz | 126.6 kHz | no value | stretch, not met |
+| q | 0.8 to 1.25 | 0.904 | 0.825 | 0.878 | 0.916 | no value | pending |
+| g0 | 3.5 to 6.5 uS | 5.60 uS | 4.65 uS | 6.50 uS | 5.74 uS | no value | pending |
+| thd | at most 2 % | 1.48 % | 4.76 % | 8.94 % | 1.72 % | no value | pending |
+| function | 5 of 5 outputs | 5 | 0 | 1 | 4 | no value | pending |
 | function_typical | 5 of 5 outputs, tt only | 5 | | | | | met |
-| stability | at most 50 us | 11.8 us | 12.7 us | 12.0 us | 11.4 us | no value | pending |
-| startup | at most 500 us | 112 us | 113 us | 89 us | 114 us | no value | pending |
-| power | at most 200 uW, tt only | 199.9 uW | | | | | met |
+| stability | at most 50 us | 12.2 us | 13.1 us | 11.9 us | 11.5 us | no value | pending |
+| startup | at most 500 us | 106 us | 128 us | 91 us | 110 us | no value | pending |
+| power | at most 200 uW, tt only | 190.1 uW | | | | | met |
 | mismatch | at least 0.95 of 40 samples at ss_cold | | | | | no value | pending |
 | dynamic_range | at least 48 dB | | | | | | not built |
 | dynamic_range_stretch | at least 56 dB (stretch) | | | | | | not built |
@@ -50,33 +48,44 @@ The project adds rows of its own to the same run:
 
 | Row | Limit | tt | ss_hot | ff_hot | ff_cold | ss_cold | Status |
 |---|---|---|---|---|---|---|---|
-| vl_level | 0.38 to 0.42 V | VL from 0.390 to 0.412 V over the five corners | | | | | met |
-| vl_phase_margin | at least 45 deg | 55.7 to 65.3 deg over the five corners | | | | | met |
-| headroom, at the 80 kHz tune | at least 50 mV | 62.8 mV | 21.2 mV | −97.8 mV | 114.9 mV | no value | pending |
-| headroom_bottom, I0 = 0.2 uA | at least 50 mV | 5.0 mV | −11.6 mV | −918.6 mV | 34.7 mV | no value | pending |
-| headroom_top, I0 = 2 uA | at least 50 mV | −83.2 mV | −236.4 mV | −173.7 mV | 44.4 mV | no value | pending |
-| state_crossings_c1 | exactly 1 | 3 | 3 | 1 | 1 | no value | pending |
-| state_crossings_c2 | exactly 1 | 3 | 1 | 1 | 1 | no value | pending |
+| vl_level | 0.38 to 0.42 V | 0.402 V | 0.390 V | 0.412 V | 0.411 V | 0.398 V | met |
+| vl_phase_margin (locked) | at least 45 deg | 60.3 deg | 64.5 deg | 56.8 deg | 55.7 deg | 65.3 deg | met |
+| loop_pm_divider | at least 60 deg | 63.2 deg | | 63.6 deg | | 66.9 deg | met |
+| loop_pm_q_divider | at least 60 deg | 97.5 deg | | 91.2 deg | | 101.7 deg | met |
+| loop_pm_gain_root | at least 60 deg | 71.9 deg | | 66.5 deg | | 78.8 deg | met |
+| loop_pm_loss_root | at least 60 deg | 79.4 deg | | 73.1 deg | | 87.0 deg | met |
+| loop_pm_input_root | at least 60 deg | 69.6 deg | | 63.4 deg | | 74.7 deg | met |
+| loop_pm_q_root | at least 60 deg | 66.3 deg | | 61.8 deg | | 69.2 deg | met |
+| headroom, at the 80 kHz tune | at least 50 mV | 62.9 mV | 21.4 mV | −31.8 mV | 114.9 mV | no value | pending |
+| headroom_bottom, I0 = 0.2 uA | at least 50 mV | 6.6 mV | −8.6 mV | −74.7 mV | 35.2 mV | no value | pending |
+| headroom_top, I0 = 2 uA | at least 50 mV | −83.7 mV | −236.6 mV | −174.8 mV | 44.1 mV | no value | pending |
+| peaking above 4·f0 | at most 1.2 g0 | 2.29 | 2.56 | 1.94 | 1.95 | no value | pending |
+| state_crossings_c1 | exactly 1 | 3 | 3 | 1 | 1 | 3 | pending |
+| state_crossings_c2 | exactly 1 | 5 | 1 | 1 | 1 | 1 | pending |
 
-The headroom figure is the smallest VDS − VDSAT of every device meant to be saturated, and the state crossings count the zero crossings of the net current into a state node forced from 0 V to the supply.
+Each loop row is the least phase margin of one local loop, opened at its sink's gate and read by double injection, over both ends of the I0 range and the states held at the tone's peaks (the loop budgets of square_root and the squarer/divider in `doc/`). The headroom figure is the smallest VDS − VDSAT of every device meant to be saturated, the peaking figure each output's largest magnitude above 4·f0 against g0, and the state crossings count the zero crossings of the net current into a state node forced from 0 V to the supply. The ac bench also prints the band-pass at f0/100 and the high-pass at f0/10 against g0 (0.075 and 0.028 at tt), and f0range prints Q at both ends of the I0 range at every code (at tt 1.18 to 1.22 at the bottom, 0.87 to 1.11 at the top).
 
-The ac bench also prints the supply current of each block from the operating point. At tt (the same run):
+The ac bench prints the supply current of each block from the operating point. At tt (the same run):
 
 | Block | Supply current |
 |---|---|
-| state_core, state 1 | 26.8 uA |
-| state_core, state 2 | 23.8 uA |
-| output_mirror | 22.1 uA |
-| signal_mirror | 10.5 uA |
-| bias_mirror | 6.6 uA |
-| control currents | 5.8 uA |
+| state_core, state 1 | 24.3 uA |
+| state_core, state 2 | 21.6 uA |
+| output_mirror | 21.8 uA |
+| signal_mirror | 10.4 uA |
+| bias_mirror | 6.3 uA |
+| control currents | 5.6 uA |
 | q_feedback | 5.5 uA |
 | converter | 3.1 uA |
 | input square_roots | 2 × 2.5 uA |
 | vl_regulator | 1.9 uA |
-| total, from the supply source | 111.1 uA |
+| total, from the supply source | 105.6 uA |
 
-The drawn core has its own configuration, signoff/state_core.toml (kind analog, tt, ss_cold and ff_hot). Its run passes DRC (0 errors) and LVS (a match), with an area of 51,571 um² (231.5 × 222.7 um), and catches its planted layout fault. Its two rows are on the extracted core. tuning_ratio (the pole bench) reads 3.90 at tt and 2.45 at ss_cold and has no value at ff_hot. local_loop_settling (the settle bench: a 50 nA kick into the squarer/divider's input node, the ringing from 3 to 4 us over that in the first microsecond, at most 0.1) reads 1.15 at tt, 2.21 at ss_cold and 1.23 at ff_hot, because the core oscillates once its wiring is in place; the same bench gives 0.0013 to 0.0014 on the schematic (`signoff sim signoff/state_core.toml settle --schematic`). So that run ends SIGNOFF OPEN too.
+The power row (190.1 uW) comes from the startup bench's supply at the end of its run, with the control currents.
+
+The 40 fixed mismatch seeds were also run at tt as a record, since ss_cold has no biquad: 11 of 40 pass (`doc/mismatch_tt.md`, from `make mc MC_CORNER=tt` and `make mc-record`).
+
+The drawn core has its own configuration, signoff/state_core.toml (kind analog, tt, ss_cold and ff_hot). Its run passes DRC (0 errors) and LVS (a match), with an area of 62,361 um² (231.5 × 269.3 um), and catches its planted layout fault. Its two rows are on the extracted core. tuning_ratio (the pole bench) reads 4.26 at tt and 3.43 at ss_cold and has no value at ff_hot. local_loop_settling (the settle bench: a 50 nA kick into the squarer/divider's input node, the ringing from 3 to 4 us over that in the first microsecond, at most 0.1) reads 1.44 at tt, 0.0029 at ss_cold and 5.04 at ff_hot: the second cut's loops are budgeted for 30 fF a node, and this layout's channel routing gives them 100 to 230 fF. The compact redraw is the next issue. So that run ends SIGNOFF OPEN too.
 
 Stretch rows are printed and gate nothing. Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, so the run ends SIGNOFF OPEN, which is not a sign-off.
 
@@ -100,6 +109,7 @@ make test
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | runs every bench at the corner of that process, supply and temperature, and tags each figure schematic or extracted |
 | `make tune F0=80k Q=1 G0=5u` | prints the capacitor code (csel1, csel0), I0, I05, I06, Ig0 and IT0, and the state unit's and the converter's beta fitted at CORNER (default tt); `VERBOSE=1` adds each code's capacitance and the first pass before the AC correction |
 | `make mc` | runs the fixed-seed mismatch set of 40 samples at ss_cold, the mismatch row's corner; `MC_CORNER=tt` runs it at tt |
+| `make mc-record` | writes `doc/mismatch_CORNER.md` from the sample logs of the last `make mc` run |
 | `make converter-sweep` | sweeps the converter and input square_roots at ss_cold, ff_cold and ff_hot and rewrites `doc/converter_sweep.md` |
 | `make model` | fits the error and noise model and prints dynamic range (not built yet) |
 | `make layout` | flattens state_core and draws it in Magic into `build/layout/state_core.gds`; `signoff run signoff/state_core.toml` checks it |

@@ -174,3 +174,7 @@ Attempts, each measured on the whole filter at tt:
 6. Capacitors of 0.3 to 2 pF on FB, JB, JA, S1B, S2B, S2A, C1 and C2 (ideal parts, fixed I0): each moved the 5 MHz response or lowered the band-pass part (0.3 pF on S2B: band-pass 0.39 g0), but the high-pass stayed at 2.1 to 2.3 g0 from Ik's rise.
 
 The row needs either roots whose output does not rise above their loop's crossover (both output terms through the loop), or outputs with less delay at 4·f0, so that a pole on Ik fits in the function check's phase allowance. peaking stays listed with its best figure, 2.29 at tt.
+
+## Mismatch at tt
+
+The 40 fixed seeds of the mismatch row, run at tt as a record while ss_cold has no biquad (`make mc MC_CORNER=tt`, doc/mismatch_tt.md), pass 11 of 40 against the 38 the row asks for: Q spreads from 0.58 to 1.26 and f0 moves by a median of 10.7 %, one sample has no biquad. The squarer/divider's output is a small difference of large currents (I2 + I4 − 2d), so each unit's mismatch is multiplied in it, as its law error is at the corners (integrator balance above). The second cut's N4 mirror at W = L = 3 has 4/3 of the first cut's copy sigma; no mismatch run was made with the first cut's mirror, so its share is not known. The fix the plan names, a larger quiescent Iin/d that lowers this leverage, is not built yet.
