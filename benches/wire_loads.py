@@ -10,6 +10,8 @@ WIRE_LOAD = 30e-15  # farads on each loop node
 # join at each instance.
 LOOP_NODES = {
     "square_root": ("S", "N2", "N4", "B"),
+    "square_root_gain": ("S", "N2", "N4", "B"),
+    "square_root_loss": ("S", "N2", "N4", "B"),
     "squarer_divider": ("PU", "PED", "X", "IN", "N4", "DY"),
 }
 
