@@ -183,7 +183,7 @@ Status says whether the test or run exists and what it showed in the sign-off ru
      - serious
      - Second cut of square_root and squarer_divider by a phase budget, with a series R-C on each compensated node (30 kOhm and 1 pF on the roots' N2; 45 kOhm and 1.5 pF on the divider's X), the divider's N4 mirror at W = L = 3 and its blocking diode at W = 12 (loop budgets of both cells). No device added to a loop path.
      - Six loop benches by double injection with 30 fF on every loop node, each with a row of at least 60 degrees at tt, ss_cold and ff_hot. The kick bench on the extraction comes with the redrawn core.
-     - Loop rows met at all three corners: worst 63.2 (divider), 91.2 (Q divider), 66.5 (gain root), 73.1 (loss root), 63.4 (input root) and 61.8 degrees (Q root). The extraction of today's layout still rings (local_loop_settling 1.44 at tt, 5.04 at ff_hot), listed.
+     - Loop rows met at all three corners: worst 63.1 (divider), 91.2 (Q divider), 63.0 (gain root), 72.1 (loss root), 63.4 (input root) and 61.8 degrees (Q root). The extraction of today's layout still rings (local_loop_settling 0.42 at tt, 2.23 at ff_hot, met at ss_cold), listed; tuning_ratio is now met at all three corners on it.
    * - D2
      - The layout script routes every net on its own metal3 track in each channel, so loop nodes run 100 to 230 um and the translinear quads are split over three rows.
      - serious
@@ -195,25 +195,25 @@ Status says whether the test or run exists and what it showed in the sign-off ru
      - serious
      - The replica loss term comes later. The second cut's divider lowered the floor at tt.
      - The ac bench prints the band-pass at f0/100 and the high-pass at f0/10 against g0 at every corner (bp_floor, hp_f0_10), figures now, rows with the replica.
-     - bp_floor 0.075 at tt, 0.067 at ss_hot, 0.075 at ff_hot, 0.140 at ff_cold; hp_f0_10 0.028 at tt.
+     - bp_floor 0.033 at tt, 0.119 at ss_hot, 0.025 at ff_hot, 0.110 at ff_cold; hp_f0_10 0.034 at tt.
    * - D4
      - Headroom at the top of the I0 range is −83 mV at tt, −236 mV at ss_hot and −174 mV at ff_hot (the gain root's sink), and narrowing the range recovers only 40 to 90 mV.
      - serious
-     - Not fixed yet (see E5). A shared square_root sink of W = 2, L = 1 fixed the top but took the loss root's pair out of saturation at the bottom (design failure notes).
+     - The state core's roots are cells of their own: square_root_gain with a W = 3, L = 2 sink (1.5 pF), square_root_loss with a W = 1, L = 3.75 sink. A shared square_root sink of W = 2, L = 1 had fixed the top but took the loss root's pair out of saturation at the bottom (design failure notes).
      - headroom_top and headroom_bottom, with the gain root's b and sink overdrive at both ends printed by f0range.
-     - headroom_top −83.7 mV at tt, −236.6 mV at ss_hot, −174.8 mV at ff_hot, 44.1 mV at ff_cold; headroom_bottom 6.6 mV at tt; listed.
+     - headroom_top met at tt (50.3 mV) and ff_cold (114.8 mV), −32.4 mV at ss_hot and −32.2 mV at ff_hot (from −236.6 and −174.8); headroom_bottom met at tt (52.6 mV) and ff_cold, 21.6 mV at ss_hot, −918 mV at ff_hot (the state runs away); listed.
    * - D5
      - Power was 199.9 uW at tt, 0.05 % under the limit.
      - moderate
-     - The second cut's dividers draw less at the tune point (I0 0.661 uA against 0.87 uA). The 180 uW aim and the replica's share (E4) are open.
+     - The second cut's dividers draw less at the tune point (I0 0.664 uA against 0.87 uA). The 180 uW aim and the replica's share (E4) are open.
      - The power row and the ac bench's supply table by block.
-     - power met at 190.1 uW at tt; the aim is listed.
+     - power met at 188.8 uW at tt; the aim is listed.
    * - D6
      - The mismatch row has given no value in two runs.
      - moderate
      - The 40 fixed seeds run at tt as a record while ss_cold has no biquad.
      - ``make mc MC_CORNER=tt`` then ``make mc-record``, recorded in the mismatch note at tt.
-     - 11 of 40 samples pass at tt (Q 0.58 to 1.26, median f0 shift 10.7 %), far from 38; one sample has no biquad. Listed under the mismatch row.
+     - 12 of 40 samples pass at tt (Q 0.54 to 1.16, median f0 shift 10.5 %), far from 38; two samples have no biquad. Listed under the mismatch row.
    * - D7
      - make tune printed 21 figures with "_first" twins.
      - moderate
@@ -231,7 +231,7 @@ Status says whether the test or run exists and what it showed in the sign-off ru
      - moderate
      - Not fixed yet (carried from C2 and C6).
      - The state_sweep rows.
-     - state_crossings_c1 3 at tt, ss_hot and ss_cold; state_crossings_c2 5 at tt (3 before the second cut); listed.
+     - state_crossings_c1 3 at tt, ss_hot and ss_cold; state_crossings_c2 met at tt, 3 at ss_cold; listed.
    * - D10
      - On a fresh clone make sim and make tune failed at every bench, because state_core's schematic was the flattened netlist that only make layout writes.
      - serious
@@ -249,7 +249,7 @@ Status says whether the test or run exists and what it showed in the sign-off ru
      - serious
      - The translinear units stay at W = 0.6, L = 7; the crossover follows from each node's gm and C, and the lead zero carries the delay.
      - Q at both ends of the I0 range and at every code, printed by f0range at every corner.
-     - at tt Q 1.198 at the bottom and 0.940 at the top of the I0 range (1.18 to 1.22 and 0.87 to 1.11 over the codes); 7.5 at the bottom at ff_hot, 1.32 at ff_cold; no value at ss_cold.
+     - at tt Q 0.94 at the bottom and 0.87 at the top of the I0 range (0.93 to 0.95 and 0.83 to 0.98 over the codes); 1.12 at the bottom at ff_cold, 0.77 at ss_hot; no biquad at the bottom at ff_hot and none at ss_cold.
    * - E3
      - Cascoded mirrors in a loop free no capacitance and do not fit at 1.62 V.
      - serious
@@ -261,19 +261,19 @@ Status says whether the test or run exists and what it showed in the sign-off ru
      - serious
      - Not done yet: the dividers are not re-biased at a larger Iin/d, and the replica comes with the corners.
      - The power row and the supply table.
-     - power 190.1 uW at tt without the replica; open.
+     - power 188.8 uW at tt without the replica; open.
    * - E5
      - Narrowing the I0 range cannot give the top headroom; the range stays near 9:1.
      - serious
-     - Not done yet: the gain root needs its own I0/2 device and sink, as a shared sink fails the loss root at the bottom (design failure notes).
+     - The gain root's sink is sized for the top in its own cell, square_root_gain, and the loss root's for the bottom in square_root_loss; the range stays near 9:1. The gain root's b diode, fed 1.1·I0, still runs at 0.50 V of overdrive at the top at tt.
      - headroom_top and headroom_bottom with the overdrives at both ends.
-     - as D4; listed.
+     - as D4; the b overdrive at the top is printed (500.8 mV at tt), listed.
    * - E6
      - At the tone's troughs the devices of the state-2 input keep 0.40 to 0.63 of their gm.
      - moderate
      - The loop benches hold the states at the tone's peaks at ss_cold and ff_cold.
      - The cases ff_* and ss_* of the divider and state-core root benches.
-     - included in the loop rows (D1); the divider's worst tt case and the gain root's worst at every corner are such cases.
+     - included in the loop rows (D1); the worst case of the divider at tt, ss_cold and ff_hot and of the gain root at every corner is such a case.
    * - E7
      - A 1 GH break at a high-impedance node misreads the crossover by up to 1.5 to 2 times.
      - moderate

@@ -20,29 +20,31 @@ We follow the state-space synthesis of Square-Root-Domain Second-Order Trans-Adm
  vl_regulator --> VL of every loop and state capacitor
 ```
 
-The leaf cells (converter, square_root, squarer_divider, capacitor_bank, state_bias, bias_mirror, vl_regulator, signal_mirror, output_mirror) are xschem schematics typed out by `xschem/make_schematic.py` from hand-written SPICE in `xschem/src/`, and netlisted at build time. state_core, q_feedback and the obetra top level are hand-written SPICE. state_core is drawn by `layout/state_core.tcl` from its flattened netlist (`layout/flatten.py`). The datasheet is `doc/datasheet.md`.
+The leaf cells (converter, square_root with its state-core variants square_root_gain and square_root_loss, squarer_divider, capacitor_bank, state_bias, bias_mirror, vl_regulator, signal_mirror, output_mirror) are xschem schematics typed out by `xschem/make_schematic.py` from hand-written SPICE in `xschem/src/`, and netlisted at build time. state_core, q_feedback and the obetra top level are hand-written SPICE. state_core is drawn by `layout/state_core.tcl` from its flattened netlist (`layout/flatten.py`). The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The figures below come from `signoff run signoff/obetra.toml` (through `make check`) on this landing's schematics, with the second cut of the local loops and an estimated 30 fF of wiring on each loop node of every square_root and squarer_divider (`benches/wire_loads.py`), as a compact cluster layout would give them. The core is drawn, but today's layout routes every net in channels and loads its loop nodes with 100 to 230 fF, so its extraction still rings (local_loop_settling below) and the whole filter is simulated from the schematic; the model is not built. tt is 1.8 V and 27 C, ss_cold 1.62 V and −40 C, ff_hot 1.98 V and 85 C, ss_hot 1.62 V and 85 C, ff_cold 1.98 V and −40 C. Each bench tunes the filter at its corner first (capacitor code and I0 for 80 kHz, IG0 and IT0 from the beta fitted there). At ss_cold the tune finds no biquad, so that corner gives no value. Every figure is from the schematic.
+The figures below come from `signoff run signoff/obetra.toml` (through `make check`) on this landing's schematics, with the second cut of the local loops (the state core's gain and loss roots as square_root_gain and square_root_loss) and an estimated 30 fF of wiring on each loop node of every square_root and squarer_divider (`benches/wire_loads.py`), as a compact cluster layout would give them. The core is drawn, but today's layout routes every net in channels and loads its loop nodes with 100 to 230 fF, so its extraction still rings (local_loop_settling below) and the whole filter is simulated from the schematic; the model is not built. tt is 1.8 V and 27 C, ss_cold 1.62 V and −40 C, ff_hot 1.98 V and 85 C, ss_hot 1.62 V and 85 C, ff_cold 1.98 V and −40 C. Each bench tunes the filter at its corner first (capacitor code and I0 for 80 kHz, IG0 and IT0 from the beta fitted there). At ss_cold the tune finds no biquad, so that corner gives no value. Every figure is from the schematic.
 
 | Row | Limit | tt | ss_hot | ff_hot | ff_cold | ss_cold | Status |
 |---|---|---|---|---|---|---|---|
-| f0_bottom | at most 50 kHz | 36.2 kHz | 38.7 kHz | 23.1 kHz | 31.5 kHz | no value | pending |
-| f0_top | at least 100 kHz | 146.8 kHz | 143.4 kHz | 96.1 kHz | 126.6 kHz | no value | pending |
-| f0_top_stretch | at least 150 kHz (stretch) | 146.8 kHz | 143.4 kHz | 96.1 kHz | 126.6 kHz | no value | stretch, not met |
-| q | 0.8 to 1.25 | 0.904 | 0.825 | 0.878 | 0.916 | no value | pending |
-| g0 | 3.5 to 6.5 uS | 5.60 uS | 4.65 uS | 6.50 uS | 5.74 uS | no value | pending |
-| thd | at most 2 % | 1.48 % | 4.76 % | 8.94 % | 1.72 % | no value | pending |
-| function | 5 of 5 outputs | 5 | 0 | 1 | 4 | no value | pending |
+| f0_bottom | at most 50 kHz | 36.3 kHz | 39.0 kHz | no value | 31.5 kHz | no value | pending |
+| f0_top | at least 100 kHz | 147.6 kHz | 154.3 kHz | no value | 126.9 kHz | no value | pending |
+| f0_top_stretch | at least 150 kHz (stretch) | 147.6 kHz | 154.3 kHz | no value | 126.9 kHz | no value | stretch, not met |
+| q | 0.8 to 1.25 | 0.861 | 0.778 | 0.824 | 0.884 | no value | pending |
+| g0 | 3.5 to 6.5 uS | 5.37 uS | 4.35 uS | 6.17 uS | 5.58 uS | no value | pending |
+| thd | at most 2 % | 1.90 % | 5.68 % | 7.65 % | 1.82 % | no value | pending |
+| function | 5 of 5 outputs | 5 | 0 | 0 | 5 | no value | pending |
 | function_typical | 5 of 5 outputs, tt only | 5 | | | | | met |
-| stability | at most 50 us | 12.2 us | 13.1 us | 11.9 us | 11.5 us | no value | pending |
-| startup | at most 500 us | 106 us | 128 us | 91 us | 110 us | no value | pending |
-| power | at most 200 uW, tt only | 190.1 uW | | | | | met |
+| stability | at most 50 us | 12.3 us | 12.8 us | 12.0 us | 11.6 us | no value | pending |
+| startup | at most 500 us | 105 us | 105 us | 89 us | 109 us | no value | pending |
+| power | at most 200 uW, tt only | 188.8 uW | | | | | met |
 | mismatch | at least 0.95 of 40 samples at ss_cold | | | | | no value | pending |
 | dynamic_range | at least 48 dB | | | | | | not built |
 | dynamic_range_stretch | at least 56 dB (stretch) | | | | | | not built |
 | model_agreement | at most 1 dB | | | | | | not built |
+
+At ff_hot f0range has no biquad at the bottom of the I0 range at any code (the state runs away there), so its f0 rows have no value; the top of the range reads 99.6 kHz.
 
 The project adds rows of its own to the same run:
 
@@ -50,42 +52,42 @@ The project adds rows of its own to the same run:
 |---|---|---|---|---|---|---|---|
 | vl_level | 0.38 to 0.42 V | 0.402 V | 0.390 V | 0.412 V | 0.411 V | 0.398 V | met |
 | vl_phase_margin (locked) | at least 45 deg | 60.3 deg | 64.5 deg | 56.8 deg | 55.7 deg | 65.3 deg | met |
-| loop_pm_divider | at least 60 deg | 63.2 deg | | 63.6 deg | | 66.9 deg | met |
+| loop_pm_divider | at least 60 deg | 63.1 deg | | 65.8 deg | | 66.9 deg | met |
 | loop_pm_q_divider | at least 60 deg | 97.5 deg | | 91.2 deg | | 101.7 deg | met |
-| loop_pm_gain_root | at least 60 deg | 71.9 deg | | 66.5 deg | | 78.8 deg | met |
-| loop_pm_loss_root | at least 60 deg | 79.4 deg | | 73.1 deg | | 87.0 deg | met |
+| loop_pm_gain_root | at least 60 deg | 76.1 deg | | 73.0 deg | | 63.0 deg | met |
+| loop_pm_loss_root | at least 60 deg | 77.8 deg | | 72.1 deg | | 84.2 deg | met |
 | loop_pm_input_root | at least 60 deg | 69.6 deg | | 63.4 deg | | 74.7 deg | met |
 | loop_pm_q_root | at least 60 deg | 66.3 deg | | 61.8 deg | | 69.2 deg | met |
-| headroom, at the 80 kHz tune | at least 50 mV | 62.9 mV | 21.4 mV | −31.8 mV | 114.9 mV | no value | pending |
-| headroom_bottom, I0 = 0.2 uA | at least 50 mV | 6.6 mV | −8.6 mV | −74.7 mV | 35.2 mV | no value | pending |
-| headroom_top, I0 = 2 uA | at least 50 mV | −83.7 mV | −236.6 mV | −174.8 mV | 44.1 mV | no value | pending |
-| peaking above 4·f0 | at most 1.2 g0 | 2.29 | 2.56 | 1.94 | 1.95 | no value | pending |
+| headroom, at the 80 kHz tune | at least 50 mV | 62.9 mV | 21.4 mV | −31.7 mV | 114.9 mV | no value | pending |
+| headroom_bottom, I0 = 0.2 uA | at least 50 mV | 52.6 mV | 21.6 mV | −918 mV | 74.1 mV | no value | pending |
+| headroom_top, I0 = 2 uA | at least 50 mV | 50.3 mV | −32.4 mV | −32.2 mV | 114.8 mV | no value | pending |
+| peaking above 4·f0 | at most 1.2 g0 | 2.22 | 2.57 | 1.97 | 2.00 | no value | pending |
 | state_crossings_c1 | exactly 1 | 3 | 3 | 1 | 1 | 3 | pending |
-| state_crossings_c2 | exactly 1 | 5 | 1 | 1 | 1 | 1 | pending |
+| state_crossings_c2 | exactly 1 | 1 | 1 | 1 | 1 | 3 | pending |
 
-Each loop row is the least phase margin of one local loop, opened at its sink's gate and read by double injection, over both ends of the I0 range and the states held at the tone's peaks (the loop budgets of square_root and the squarer/divider in `doc/`). The headroom figure is the smallest VDS − VDSAT of every device meant to be saturated, the peaking figure each output's largest magnitude above 4·f0 against g0, and the state crossings count the zero crossings of the net current into a state node forced from 0 V to the supply. The ac bench also prints the band-pass at f0/100 and the high-pass at f0/10 against g0 (0.075 and 0.028 at tt), and f0range prints Q at both ends of the I0 range at every code (at tt 1.18 to 1.22 at the bottom, 0.87 to 1.11 at the top).
+Each loop row is the least phase margin of one local loop, opened at its sink's gate and read by double injection, over both ends of the I0 range and the states held at the tone's peaks (the loop budgets of square_root and the squarer/divider in `doc/`). The headroom figure is the smallest VDS − VDSAT of every device meant to be saturated, the peaking figure each output's largest magnitude above 4·f0 against g0, and the state crossings count the zero crossings of the net current into a state node forced from 0 V to the supply. The ac bench also prints the band-pass at f0/100 and the high-pass at f0/10 against g0 (0.033 and 0.034 at tt), and f0range prints Q at both ends of the I0 range at every code (at tt 0.93 to 0.95 at the bottom, 0.83 to 0.98 at the top) and the gain root's b and sink overdrive at both ends.
 
 The ac bench prints the supply current of each block from the operating point. At tt (the same run):
 
 | Block | Supply current |
 |---|---|
-| state_core, state 1 | 24.3 uA |
-| state_core, state 2 | 21.6 uA |
-| output_mirror | 21.8 uA |
-| signal_mirror | 10.4 uA |
+| state_core, state 1 | 24.1 uA |
+| state_core, state 2 | 21.8 uA |
+| output_mirror | 21.3 uA |
+| signal_mirror | 10.3 uA |
 | bias_mirror | 6.3 uA |
 | control currents | 5.6 uA |
 | q_feedback | 5.5 uA |
 | converter | 3.1 uA |
 | input square_roots | 2 × 2.5 uA |
 | vl_regulator | 1.9 uA |
-| total, from the supply source | 105.6 uA |
+| total, from the supply source | 104.9 uA |
 
-The power row (190.1 uW) comes from the startup bench's supply at the end of its run, with the control currents.
+The power row (188.8 uW) comes from the startup bench's supply at the end of its run, with the control currents.
 
-The 40 fixed mismatch seeds were also run at tt as a record, since ss_cold has no biquad: 11 of 40 pass (`doc/mismatch_tt.md`, from `make mc MC_CORNER=tt` and `make mc-record`).
+The 40 fixed mismatch seeds were also run at tt as a record, since ss_cold has no biquad: 12 of 40 pass, two without a biquad (`doc/mismatch_tt.md`, from `make mc MC_CORNER=tt` and `make mc-record`).
 
-The drawn core has its own configuration, signoff/state_core.toml (kind analog, tt, ss_cold and ff_hot). Its run passes DRC (0 errors) and LVS (a match), with an area of 62,361 um² (231.5 × 269.3 um), and catches its planted layout fault. Its two rows are on the extracted core. tuning_ratio (the pole bench) reads 4.26 at tt and 3.43 at ss_cold and has no value at ff_hot. local_loop_settling (the settle bench: a 50 nA kick into the squarer/divider's input node, the ringing from 3 to 4 us over that in the first microsecond, at most 0.1) reads 1.44 at tt, 0.0029 at ss_cold and 5.04 at ff_hot: the second cut's loops are budgeted for 30 fF a node, and this layout's channel routing gives them 100 to 230 fF. The compact redraw is the next issue. So that run ends SIGNOFF OPEN too.
+The drawn core has its own configuration, signoff/state_core.toml (kind analog, tt, ss_cold and ff_hot). Its run passes DRC (0 errors) and LVS (a match), with an area of 62,361 um² (231.5 × 269.3 um), and catches its planted layout fault. Its two rows are on the extracted core. tuning_ratio (the pole bench) reads 3.84 at tt, 3.50 at ss_cold and 4.48 at ff_hot, met at all three. local_loop_settling (the settle bench: a 50 nA kick into the squarer/divider's input node, the ringing from 3 to 4 us over that in the first microsecond, at most 0.1) reads 0.42 at tt, 0.0029 at ss_cold and 2.23 at ff_hot: the second cut's loops are budgeted for 30 fF a node, and this layout's channel routing gives them 100 to 230 fF. The compact redraw is the next issue. So that run ends SIGNOFF OPEN too.
 
 Stretch rows are printed and gate nothing. Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, so the run ends SIGNOFF OPEN, which is not a sign-off.
 

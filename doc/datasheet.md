@@ -29,20 +29,20 @@ From `make tune` (the tune bench at tt, F0 = 80k, Q = 1, G0 = 5u):
 | βu, state unit | 15.84 uA/V² |
 | βc, converter pair device | 27.08 uA/V² |
 | code | 01 (13.34 pF by AC at 80 kHz) |
-| I0 after the AC correction | 0.661 uA |
+| I0 after the AC correction | 0.664 uA |
 | I05, I06 | 0.8, 0.4 uA |
 | IG0 | 1.58 uA |
 | IT0 | 2.14 uA |
 | converter pair overdrive VOV0 | 0.241 V |
 | margins at 50 and 100 kHz | 1.18 and 1.34 (tune estimate) |
 
-IG0 and IT0 are computed from the βu fitted at each corner, while I05 and I06 keep their nominal values, so Q is not trimmed. The sign-off run of the README (schematic, second cut of the loops, 30 fF of wiring on each loop node) gives at tt: f0 = 79.5 kHz, Q = 0.904, g0 = 5.60 uS, band-pass peak 5.49 uS, all five outputs within 2 dB and 30 degrees of the ideal biquad at f0/4, f0/2, f0, 2·f0 and 4·f0 (with the notch 20 dB down at f0 and the high-pass 20 dB down at f0/4), LP THD 1.48 % at 150 mV and 10 kHz, settling 12.2 us after a 100 mV step, start-up within 106 us over the three start-up cases, and 190.1 uW from the supply, control currents included. Above 4·f0 the outputs rise to 2.29 g0 (the high-pass near 3.7 MHz), against the project's 1.2 (design failure notes).
+IG0 and IT0 are computed from the βu fitted at each corner, while I05 and I06 keep their nominal values, so Q is not trimmed. The sign-off run of the README (schematic, second cut of the loops, 30 fF of wiring on each loop node) gives at tt: f0 = 79.6 kHz, Q = 0.861, g0 = 5.37 uS, band-pass peak 5.09 uS, all five outputs within 2 dB and 30 degrees of the ideal biquad at f0/4, f0/2, f0, 2·f0 and 4·f0 (with the notch 20 dB down at f0 and the high-pass 20 dB down at f0/4), LP THD 1.90 % at 150 mV and 10 kHz, settling 12.3 us after a 100 mV step, start-up within 105 us over the three start-up cases, and 188.8 uW from the supply, control currents included. Above 4·f0 the outputs rise to 2.22 g0 (the high-pass near 3.7 MHz), against the project's 1.2 (design failure notes).
 
 The two plots are written by `python3 doc/plots.py` from the sign-off run's folder, build/signoff/obetra.
 
 ![AC response of the five outputs at tt](ac_response.png)
 
-The band-pass output keeps a floor of 0.42 uS at 100 Hz and the high-pass one of 0.10 uS, because the integrator DC gains are centred to within a few percent only. The notch at f0 is 22.3 dB below g0 at tt.
+The band-pass output keeps a floor of 0.17 uS at 100 Hz and the high-pass one of 0.12 uS, because the integrator DC gains are centred to within a few percent only. The notch at f0 is 21.4 dB below g0 at tt.
 
 ![State nodes during a supply ramp at tt](startup.png)
 
@@ -58,7 +58,7 @@ The band-pass output keeps a floor of 0.42 uS at 100 Hz and the high-pass one of
 
 ## Power at tt
 
-The startup bench measures 190.1 uW at tt, against 200 uW, with the VL regulator's 1.9 uA included. The README gives the supply current of each block. The output pins carry their quiescent currents (about 22 uA from the supply), because the replicas that would take them out are not built yet.
+The startup bench measures 188.8 uW at tt, against 200 uW, with the VL regulator's 1.9 uA included. The README gives the supply current of each block. The output pins carry their quiescent currents (about 22 uA from the supply), because the replicas that would take them out are not built yet.
 
 ## Open items
 

@@ -154,12 +154,12 @@ The second cut re-sized the loops of square_root and squarer_divider by a phase 
 - Loop benches that left the state free at AC read the first cut's gain root at −8.8 degrees and moved with whatever the state did. The benches now hold the state at DC and AC where a twin carries the case's current.
 - loop_gain.py refused most root cases: with the sink's gate held, N2 has a negative conductance, so the opened circuit has a right-half-plane pole and the return ratio starts in the third quadrant above 0 dB. Such a loop circles −1 once counter-clockwise and is stable if it crosses 0 dB with margin; loop_gain.py now reads it so, with tests of the rule.
 - Plain capacitors. 3.9 pF of nfet_01v8 gate capacitance on each root's N2 and a sink of W = 2, L = 1 met 72 to 77 degrees in every root bench, but the crossovers fell to 0.7 to 1.9 MHz and the whole filter then resonated at 2.5 to 4 MHz: the state sums, the lead resistors and the Q path close loops around the slow local loops. The same on the divider (attempts 1 to 3 of its budget) cost the filter its response, because X's capacitor draws its current from the input sum. Fix: a series R-C on each compensated node. The capacitor sets the loop's gain at low frequency, the resistor the flat gain above the zero, and the loops cross at 2.5 to 13 MHz with 60 degrees or more.
-- The shared sink. A square_root sink of W = 2, L = 1 kept the gain root's sink saturated at the top of the I0 range, but it lowers N2 in every instance, and the loss root's pair then had −8 to +10 mV of drain room at the bottom of the range, with a right-half-plane pole in its opened loop. The sink went back to W = 1, L = 2, and the top of the range is still short (headroom_top, pending).
+- The shared sink. A square_root sink of W = 2, L = 1 kept the gain root's sink saturated at the top of the I0 range, but it lowers N2 in every instance, and the loss root's pair then had −8 to +10 mV of drain room at the bottom of the range, with a right-half-plane pole in its opened loop. The sink went back to W = 1, L = 2. Fix: the state core's two roots became cells of their own with only the sink (and the gain root's capacitor) changed, square_root_gain with a W = 3, L = 2 sink and 1.5 pF, square_root_loss with a W = 1, L = 3.75 sink. Scratch runs of the tt ac deck at I0 of 0.2 and 2 uA set the sizes: the loss sink trades its own room at the top (61, 50 and 40 mV at L = 3.5, 3.75 and 4) against its pair's at the bottom (48, 54 and 60 mV), and a long sink in every square_root took the Q path's root sink to 48 mV at the tune point, so the input and Q roots keep square_root's. At tt headroom_bottom reads 52.7 mV and headroom_top 50.3 mV.
 - The divider at ff_hot. The first R-C draft (1.2 pF, 45 kOhm) gave 60.4 and 65.5 degrees at tt and ss_cold but 53.2 at ff_hot (s2_i0_min, 4.9 MHz): the N4 pole (5.5 MHz there, four W = L = 4 PMOS gates) sat at the crossover. Scratch runs of the bench at ff_hot: the resistor alone from 25 to 65 kOhm gave 43 to 55.6 degrees; a sink of L = 3 or 4 gave 56 to 58.5, and with the N4 mirror at W = L = 3, 60.2 to 62. In the whole filter the L = 4 sink lifted X and IN until XP2 left saturation (−107 mV at tt, no biquad), and with a W = 12 blocking diode the filter ran but at g0 6.24 uS, q 1.09 and 2 outputs, as the N4 copies' drain voltages no longer matched. Fix: sink back at L = 2, N4 mirror at W = L = 3, blocking diode at W = 12, 1.5 pF with 45 kOhm: 63.2, 66.9 and 63.6 degrees, and at tt q 0.904, g0 5.60 uS and 5 outputs.
 
 ## Peaking of the second cut
 
-The ac bench reads each output's largest magnitude above 4·f0 against g0 (peaking, at most 1.2). With the second cut it reads 2.29 at tt (the high-pass at 3.7 MHz; 3.23 with the first R-C draft). What was found, in scratch runs of the tt ac deck at its tuned I0 with parts added or changed:
+The ac bench reads each output's largest magnitude above 4·f0 against g0 (peaking, at most 1.2). With the second cut it reads 2.22 at tt (the high-pass near 3.7 MHz; 2.29 before the state core's roots got their own cells, 3.23 with the first R-C draft). What was found, in scratch runs of the tt ac deck at its tuned I0 with parts added or changed:
 
 - The input current Ik itself rises: KP and KM, the input roots' outputs, are 2.1 times their low-frequency value at 3 MHz, and the high-pass, notch and all-pass carry Ik straight to their pins. A square_root forms its output as 2·I4 − Ia − Ib = 2·sqrt(Ia·Ib). Above its loop's crossover the sink's current holds, so S follows A, B follows S and I4 follows at once, while the loop has not yet corrected N2: the output then moves by 2β(va + 2vb) per volt of A against 2β·vb at low frequency, 2 + va/vb times more (an estimate from the square law). The rise is the cell's, not a loop's resonance, and every root in the signal path has it.
 - State 2 and the Q path add a response near 5 MHz (S2B 9.5 times, FB 20 times their low-frequency value). Opened inside the whole filter, state 2's divider loop has about 45 degrees and the Q path's root about 40 degrees, against 60 or more in their benches, where the states are held.
@@ -173,8 +173,8 @@ Attempts, each measured on the whole filter at tt:
 5. An R-C low-pass on the gate of the root's output unit XM1h (poles at 0.5 to 2.1 MHz, ideal parts): peaking 1.9 to 2.7, Q fell. Not kept.
 6. Capacitors of 0.3 to 2 pF on FB, JB, JA, S1B, S2B, S2A, C1 and C2 (ideal parts, fixed I0): each moved the 5 MHz response or lowered the band-pass part (0.3 pF on S2B: band-pass 0.39 g0), but the high-pass stayed at 2.1 to 2.3 g0 from Ik's rise.
 
-The row needs either roots whose output does not rise above their loop's crossover (both output terms through the loop), or outputs with less delay at 4·f0, so that a pole on Ik fits in the function check's phase allowance. peaking stays listed with its best figure, 2.29 at tt.
+The row needs either roots whose output does not rise above their loop's crossover (both output terms through the loop), or outputs with less delay at 4·f0, so that a pole on Ik fits in the function check's phase allowance. peaking stays listed with its figure of 2.22 at tt.
 
 ## Mismatch at tt
 
-The 40 fixed seeds of the mismatch row, run at tt as a record while ss_cold has no biquad (`make mc MC_CORNER=tt`, doc/mismatch_tt.md), pass 11 of 40 against the 38 the row asks for: Q spreads from 0.58 to 1.26 and f0 moves by a median of 10.7 %, one sample has no biquad. The squarer/divider's output is a small difference of large currents (I2 + I4 − 2d), so each unit's mismatch is multiplied in it, as its law error is at the corners (integrator balance above). The second cut's N4 mirror at W = L = 3 has 4/3 of the first cut's copy sigma; no mismatch run was made with the first cut's mirror, so its share is not known. The fix the plan names, a larger quiescent Iin/d that lowers this leverage, is not built yet.
+The 40 fixed seeds of the mismatch row, run at tt as a record while ss_cold has no biquad (`make mc MC_CORNER=tt`, doc/mismatch_tt.md), pass 12 of 40 against the 38 the row asks for: Q spreads from 0.54 to 1.16 and f0 moves by a median of 10.5 %, two samples have no biquad (11 of 40 before the state core's roots got their own sinks). The squarer/divider's output is a small difference of large currents (I2 + I4 − 2d), so each unit's mismatch is multiplied in it, as its law error is at the corners (integrator balance above). The second cut's N4 mirror at W = L = 3 has 4/3 of the first cut's copy sigma; no mismatch run was made with the first cut's mirror, so its share is not known. The fix the plan names, a larger quiescent Iin/d that lowers this leverage, is not built yet.

@@ -53,21 +53,21 @@ The uncompensated nodes take 51 degrees, more than the plain rule's 30 but insid
 ## Sizing
 
 - XRZ and XCN, 30 kOhm and 1 pF (493 um² of MIM), replace the first cut's 0.1 pF MIM unit. A plain capacitor that meets the rule at the bottom of the range (about 4 pF, tried as two nfet_01v8 gate capacitors in the first draft of this cut) put the crossovers at 0.7 to 1.9 MHz, and the whole filter then resonated at 2.5 to 4 MHz (design failure notes). The R-C lead lets the loops cross at 2.5 to 8 MHz with equal margin.
-- XMS stays at W = 1, L = 2. A sink of W = 2, L = 1 keeps the gain root's sink saturated at the top of the I0 range, but it lowers N2 in every instance, and the loss root's pair then had −8 to +10 mV of drain room at the bottom of the range and its opened loop a right-half-plane pole.
+- XMS stays at W = 1, L = 2 in square_root, which the input roots and the Q path's root use at their fixed bias. The state core's two roots have cells of their own, identical but for the sink: square_root_gain has a W = 3, L = 2 sink, whose VDSAT stays near 0.17 V at the 6.5 uA it carries at the top of the I0 range, and 1.5 pF for its larger gm; square_root_loss has a W = 1, L = 3.75 sink, whose larger VGS lifts N2 for the loss pair at the bottom of the range (its a input is the state node). A sink of W = 2, L = 1 in every square_root had kept the gain root's sink saturated at the top, but lowered N2 in every instance, and the loss root's pair then had −8 to +10 mV of drain room at the bottom and its opened loop a right-half-plane pole.
 - No device is added to the loop path, and no cascode.
 
 ## Measured
 
-Each loop bench opens the sink's gate and reads the return ratio by double injection, with 30 fF on every loop node and the state held at DC and AC where a state twin carries the case's current. One run a bench and corner on the second cut's schematic (`signoff sim signoff/obetra.toml BENCH --corner CORNER --samples 0`). Worst case, phase margin and crossover:
+Each loop bench opens the sink's gate and reads the return ratio by double injection, with 30 fF on every loop node and the state held at DC and AC where a state twin carries the case's current. From the sign-off run of this landing (`make check`), one run a bench and corner on the second cut's schematic. Worst case, phase margin and crossover:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| loop_gain_root | 71.9 deg at 5.37 MHz (ss_low) | 78.8 deg at 6.33 MHz (ss_low) | 66.5 deg at 5.13 MHz (ss_low) |
-| loop_loss_root | 79.4 deg at 2.62 MHz (I0 = 0.2 uA) | 87.0 deg at 2.86 MHz (I0 = 0.2 uA) | 73.1 deg at 2.35 MHz (I0 = 0.2 uA) |
+| loop_gain_root (square_root_gain) | 76.1 deg at 10.1 MHz (ff_low) | 63.0 deg at 2.93 MHz (ff_high) | 73.0 deg at 6.50 MHz (ss_low) |
+| loop_loss_root (square_root_loss) | 77.8 deg at 2.21 MHz (I0 = 0.2 uA) | 84.2 deg at 2.29 MHz (I0 = 0.2 uA) | 72.1 deg at 2.16 MHz (I0 = 0.2 uA) |
 | loop_input_root | 69.6 deg at 2.58 MHz (−150 mV) | 74.7 deg at 2.57 MHz (−150 mV) | 63.4 deg at 2.67 MHz (−150 mV) |
 | loop_q_root | 66.3 deg at 5.15 MHz (J = 0.45 uA) | 69.2 deg at 5.68 MHz (J = 0.45 uA) | 61.8 deg at 5.15 MHz (J = 0.45 uA) |
 
-The gain root at rest reads 73.2, 78.2 and 97.7 degrees at 3.05, 6.73 and 4.26 MHz at tt for I0 of 0.2, 0.9 and 2 uA, against the estimate of 3.15 MHz and 70 degrees at the bottom. Most cases open in the third quadrant: with the sink's gate held, N2 has a negative conductance (the pair and the mirror path pull it the same way), so the opened circuit has one right-half-plane pole, and the loop is stable when it crosses 0 dB with margin (tests of loop_gain.py).
+With square_root's own sink the gain root at rest read 73.2, 78.2 and 97.7 degrees at 3.05, 6.73 and 4.26 MHz at tt for I0 of 0.2, 0.9 and 2 uA, against the estimate of 3.15 MHz and 70 degrees at the bottom; with square_root_gain it reads 82.3, 78.9 and 76.3 degrees at 3.25, 10.3 and 16.2 MHz. Before the state core's roots got their own cells, the same benches gave 71.9, 78.8 and 66.5 degrees for the gain root and 79.4, 87.0 and 73.1 for the loss root at tt, ss_cold and ff_hot. Most cases open in the third quadrant: with the sink's gate held, N2 has a negative conductance (the pair and the mirror path pull it the same way), so the opened circuit has one right-half-plane pole, and the loop is stable when it crosses 0 dB with margin (tests of loop_gain.py).
 
 The first cut's sink of W = 1, L = 2 with 0.1 pF gave −8.8 degrees at 15.5 MHz at tt on the same kind of deck with the state free at AC, and the first draft of this cut (3.9 pF of gate capacitance, sink W = 2, L = 1) 72 to 77 degrees at 0.67 to 1.83 MHz.
 

@@ -33,16 +33,16 @@ A plain capacitor on X has to bring the crossover near 1.5 MHz to meet the 30 de
 
 ## Measured
 
-Each loop bench opens the sink's gate and reads the return ratio by double injection, with 30 fF on every loop node (`signoff sim signoff/obetra.toml BENCH --corner CORNER --samples 0`, one run a bench and corner on the second cut's schematic; the sign-off run of this landing gave the same figures). Worst case, phase margin and crossover:
+Each loop bench opens the sink's gate and reads the return ratio by double injection, with 30 fF on every loop node (the sign-off run of this landing, `make check`, on the second cut's schematic with the state core's own root cells; before those cells `signoff sim` gave 63.2, 66.9 and 63.6 degrees, at 5.54 MHz in s2_i0_min at ff_hot). Worst case, phase margin and crossover:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| loop_divider | 63.2 deg at 12.9 MHz (s1_ff_i2_min) | 66.9 deg at 10.0 MHz (s2_ss_i2_min) | 63.6 deg at 5.54 MHz (s2_i0_min) |
+| loop_divider | 63.1 deg at 12.9 MHz (s1_ff_i2_min) | 66.9 deg at 10.0 MHz (s2_ss_i2_min) | 65.8 deg at 8.48 MHz (s2_ff_i2_min) |
 | loop_divider_q | 97.5 deg at 3.78 MHz (q_j_min) | 101.7 deg at 4.68 MHz (q_j_min) | 91.2 deg at 3.42 MHz (q_j_min) |
 
 The first R-C draft (1.2 pF, 45 kOhm, N4 at W = L = 4, XMD at W = 4) gave 60.4, 65.5 and 53.2 degrees for loop_divider in the same benches, the first cut 3.8, 8.1 degrees and a refused ff_hot run.
 
-The whole filter at tt with the second cut (`signoff sim signoff/obetra.toml ac --corner tt --samples 0`): I0 0.661 uA, f0 79.53 kHz, q 0.904, g0 5.602 uS, 5 outputs, headroom 62.9 mV, band-pass floor 0.075 of g0, high-pass at f0/10 0.028 of g0, peaking 2.29 (the high-pass at 3.7 MHz, design failure notes). The first R-C draft gave q 0.920, g0 5.712 uS, 5 outputs, floor 0.089 and peaking 3.23 in the same bench.
+The whole filter at tt with this divider (`signoff sim signoff/obetra.toml ac --corner tt --samples 0`, before the state core's roots got their own cells): I0 0.661 uA, f0 79.53 kHz, q 0.904, g0 5.602 uS, 5 outputs, headroom 62.9 mV, band-pass floor 0.075 of g0, high-pass at f0/10 0.028 of g0, peaking 2.29 (the high-pass at 3.7 MHz, design failure notes). The first R-C draft gave q 0.920, g0 5.712 uS, 5 outputs, floor 0.089 and peaking 3.23 in the same bench. The README gives the final run.
 
 ## What the whole filter allows (plain capacitor, first draft)
 
