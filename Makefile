@@ -173,7 +173,7 @@ variables = data.get("vars", {})
 expand = lambda value: re.sub(r"\$$(\w+)", lambda match: str(variables.get(match[1], match[0])), value) if isinstance(value, str) else value
 drawn = {name for name, entry in entries.items() if any(expand(entry.get(key)) for key in ("layout", "extracted", "parasitics", "netlist"))}
 
-status = 0
+missed = []
 for bench in benches:
     name = bench["name"]
     listed = bench.get("cell", [])
@@ -191,10 +191,14 @@ for bench in benches:
         label, colon, summary = line.strip().partition(": ")
         if colon and label.startswith(name + " ") and "=" in summary:
             figures += [part for part in summary.split(", ") if re.fullmatch(r"\w+=[-+0-9.eE]+", part)]
-    status |= run.wait() != 0
+    if run.wait() != 0:
+        missed.append(name)
     for figure in figures:
         figure_name, _, value = figure.partition("=")
         print(f"  {name}.{figure_name} = {value}  [{tag}]")
 
-sys.exit(status)
+# signoff sim exits non-zero when a bench's run fails or one of its rows is missed at the corner.
+if missed:
+    print(f"make sim: a row missed or a run failed in {', '.join(missed)} (signoff/pending lists the known ones)")
+sys.exit(1 if missed else 0)
 endef
