@@ -108,7 +108,7 @@ make test
 | Target | Does |
 |---|---|
 | `make netlist` | checks that each `xschem/*.sch` and `.sym` is what `xschem/make_schematic.py` writes from its source, then netlists them into `build/netlist/` |
-| `make sim CORNER=ss VDD=1.62 TEMP=-40` | runs every bench at the corner of that process, supply and temperature, and tags each figure schematic or extracted; it exits 1 and names the benches when a row is missed or a run fails there (at tt today: ac, f0range and state_sweep, rows listed in `signoff/pending`) |
+| `make sim CORNER=ss VDD=1.62 TEMP=-40` | runs every bench at the corner of that process, supply and temperature, and tags each figure schematic or extracted; it exits 1 and names the benches when a row is missed or a run fails there; `signoff/pending` lists the rows known to miss |
 | `make tune F0=80k Q=1 G0=5u` | prints the capacitor code (csel1, csel0), I0, I05, I06, Ig0 and IT0, and the state unit's and the converter's beta fitted at CORNER (default tt); `VERBOSE=1` adds each code's capacitance and the first pass before the AC correction |
 | `make mc` | runs the fixed-seed mismatch set of 40 samples at ss_cold, the mismatch row's corner; `MC_CORNER=tt` runs it at tt |
 | `make mc-record` | writes `doc/mismatch_CORNER.md` from the sample logs of the last `make mc` run |
