@@ -19,7 +19,7 @@ XM4b N4 B VL VL sky130_fd_pr__nfet_01v8_lvt W=0.6 L=7 nf=1 ; twin of M2b
 XP4 N4 N4 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ; L = 2 um keeps the mirror pole near 40 MHz
 XP2 N2 N4 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ; copies I4 into N2
 XMS S N2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3.75 nf=1 ; sink of the floating source node, longer than square_root's: its larger VGS lifts N2, which the pair needs at the bottom of the I0 range (A is the state node), and W/L = 0.27 still leaves it 50 mV at the top
-XRZ N2 NZ VSS sky130_fd_pr__res_high_po_0p35 L=29 ; 30 kOhm, its zero near 5 MHz lifts the phase of the S, B and N4 poles, so the loop crosses at 2.5 to 7 MHz
+XRZ N2 NZ VSS sky130_fd_pr__res_high_po_0p35 L=29 ; 30 kOhm, its zero near 5 MHz lifts the phase of the S, B and N4 poles; the loop crosses near 2.2 MHz at the bottom of the I0 range
 XCN NZ VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 ; 1 pF sets the loop's low-frequency gain-bandwidth, which with the zero keeps 60 degrees at the bottom of the I0 range
 
 * OUTPUT 2 I4 - Ia - Ib
