@@ -138,8 +138,8 @@ def report(config, results, known):
         "",
         "Each block's shortest bench is run once at the crossings of the specification's process, supply,"
         " temperature and passive ranges that the signoff corners leave out. The figures are on the schematics,"
-        " with the tune of each bench done at the crossing itself. Nothing here gates a sign-off, because the rows are"
-        " judged at the signoff corners only.",
+        " with the tune of each bench done at the crossing itself. The specification's rows hold over the whole of these"
+        " ranges, so a row missed at a crossing is listed in signoff/pending, with the crossing.",
         "",
         "| Crossing | Process, supply, temperature, passives |",
         "|---|---|",

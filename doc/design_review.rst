@@ -280,3 +280,9 @@ Status says whether the test or run exists and what it showed in the sign-off ru
      - Double injection at the sink's gate (loop_gain.py).
      - The loop benches, with tests of loop_gain.py.
      - done.
+   * - F1
+     - At −40 C and 1.62 V typical and fast transistors fail q, g0, thd, function, f0_top and startup.
+     - serious
+     - None yet.
+     - None: no corner or crossing runs them.
+     - open, listed.

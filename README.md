@@ -24,7 +24,9 @@ The leaf cells (converter, square_root with its state-core variants square_root_
 
 ## Results
 
-The figures below come from `signoff run signoff/obetra.toml` (through `make check`) on this landing's schematics, with the second cut of the local loops (the state core's gain and loss roots as square_root_gain and square_root_loss) and an estimated 30 fF of wiring on each loop node of every square_root and squarer_divider (`benches/wire_loads.py`), as a compact cluster layout would give them. The core is drawn, but today's layout routes every net in channels and loads its loop nodes with 100 to 230 fF, so its extraction still rings (local_loop_settling below) and the whole filter is simulated from the schematic; the model is not built. tt is 1.8 V and 27 C, ss_cold 1.62 V and −40 C, ff_hot 1.98 V and 85 C, ss_hot 1.62 V and 85 C, ff_cold 1.98 V and −40 C. Each bench tunes the filter at its corner first (capacitor code and I0 for 80 kHz, IG0 and IT0 from the beta fitted there). At ss_cold the tune finds no biquad, so that corner gives no value. Every figure is from the schematic.
+The figures below come from `signoff run signoff/obetra.toml` (through `make check`) on this landing's schematics, with the second cut of the local loops (the state core's gain and loss roots as square_root_gain and square_root_loss) and an estimated 30 fF of wiring on each loop node of every square_root and squarer_divider (`benches/wire_loads.py`), as a compact cluster layout would give them. The core is drawn, but today's layout routes every net in channels and loads its loop nodes with 100 to 230 fF, so its extraction still rings (local_loop_settling below) and the whole filter is simulated from the schematic; the model is not built. tt is 1.8 V and 27 C, ss_cold 1.62 V and −40 C, ff_hot 1.98 V and 85 C, ss_hot 1.62 V and 85 C, ff_cold 1.98 V and −40 C. Each bench tunes the filter at its corner first (capacitor code and I0 for 80 kHz, IG0 and IT0 from the beta fitted there). f0 in every row is the frequency of the band-pass peak, and Q is f0 over the band-pass −3 dB width. On these transistors the low-pass output's −90 degree point, which for an ideal biquad is f0 too, lies below the band-pass peak at the top of the I0 range. Every figure is from the schematic.
+
+The filter fails at −40 C and 1.62 V on slow, typical and fast transistors. On slow ones the tune finds no biquad, so the ss_cold column has no value, and on typical ones the filter does not start from a supply ramp. The low-pass THD also exceeds 2 % at 85 C and 1.62 V on typical and fast transistors, as at ss_hot. No sign-off corner runs typical or fast transistors at 1.62 V, so these failures have no figures here, and `signoff/pending` names the rows that fail there.
 
 | Row | Limit | tt | ss_hot | ff_hot | ff_cold | ss_cold | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,7 +34,7 @@ The figures below come from `signoff run signoff/obetra.toml` (through `make che
 | f0_top | at least 100 kHz | 147.6 kHz | 154.3 kHz | no value | 126.9 kHz | no value | pending |
 | f0_top_stretch | at least 150 kHz (stretch) | 147.6 kHz | 154.3 kHz | no value | 126.9 kHz | no value | stretch, not met |
 | q | 0.8 to 1.25 | 0.861 | 0.778 | 0.824 | 0.884 | no value | pending |
-| g0 | 3.5 to 6.5 uS | 5.37 uS | 4.35 uS | 6.17 uS | 5.58 uS | no value | pending |
+| g0, low-pass output at f0/100 | 3.5 to 6.5 uS | 5.37 uS | 4.35 uS | 6.17 uS | 5.58 uS | no value | pending |
 | thd | at most 2 % | 1.90 % | 5.68 % | 7.65 % | 1.82 % | no value | pending |
 | function | 5 of 5 outputs | 5 | 0 | 0 | 5 | no value | pending |
 | function_typical | 5 of 5 outputs, tt only | 5 | | | | | met |
@@ -40,11 +42,15 @@ The figures below come from `signoff run signoff/obetra.toml` (through `make che
 | startup | at most 500 us | 105 us | 105 us | 89 us | 109 us | no value | pending |
 | power | at most 200 uW, tt only | 188.8 uW | | | | | met |
 | mismatch | at least 0.95 of 40 samples at ss_cold | | | | | no value | pending |
-| dynamic_range | at least 48 dB | | | | | | not built |
-| dynamic_range_stretch | at least 56 dB (stretch) | | | | | | not built |
+| dynamic_range | at least 48 dB | fails on the transistors' quiescent noise alone | | | | | pending, model not built |
+| dynamic_range_stretch | at least 56 dB (stretch) | fails, as dynamic_range | | | | | stretch, not met |
 | model_agreement | at most 1 dB | | | | | | not built |
 
 At ff_hot f0range has no biquad at the bottom of the I0 range at any code (the state runs away there), so its f0 rows have no value; the top of the range reads 99.6 kHz.
+
+The g0 row is met at ff_hot, but the high-pass output there exceeds 6.5 uS at 4·f0, on its way to the peaking in the next table.
+
+The dynamic_range entry is not from the sign-off run but from .noise of the whole filter at its quiescent point at tt, which no bench of the project runs yet and which leaves out the signal-dependent noise.
 
 The project adds rows of its own to the same run:
 

@@ -178,3 +178,17 @@ The row needs either roots whose output does not rise above their loop's crossov
 ## Mismatch at tt
 
 The 40 fixed seeds of the mismatch row, run at tt as a record while ss_cold has no biquad (`make mc MC_CORNER=tt`, doc/mismatch_tt.md), pass 12 of 40 against the 38 the row asks for: Q spreads from 0.54 to 1.16 and f0 moves by a median of 10.5 %, two samples have no biquad (11 of 40 before the state core's roots got their own sinks). The squarer/divider's output is a small difference of large currents (I2 + I4 − 2d), so each unit's mismatch is multiplied in it, as its law error is at the corners (integrator balance above). The second cut's N4 mirror at W = L = 3 has 4/3 of the first cut's copy sigma; no mismatch run was made with the first cut's mirror, so its share is not known. The fix the plan names, a larger quiescent Iin/d that lowers this leverage, is not built yet.
+
+## Low supply on typical and fast transistors
+
+The sign-off corners pair 1.62 V only with slow transistors, and `make crossings`, which was not rerun with the second cut, runs slow ones at −40 C and fast ones at 85 C there without the thd bench. So no bench ran typical transistors at 1.62 V, fast ones at 1.62 V and −40 C, or the thd bench at 1.62 V on either. Runs of the whole filter as `make tune` sets it, outside the benches, found these failures:
+
+- At −40 C and 1.62 V on typical transistors the startup bench's ramp and late-currents cases end with state 1 off. At the operating point the low-pass g0 exceeds 6.5 uS, the THD exceeds 2 %, most outputs miss, and the top of the I0 range does not reach 80 kHz.
+- At −40 C and 1.62 V on fast transistors Q lies far above 1.25, and a start with both states at VL stays off.
+- At 85 C and 1.62 V the low-pass THD exceeds 2 % on typical and fast transistors, as at ss_hot.
+
+At −40 C and 1.62 V the state-1 squarer/divider's M4 pair and P2 copy fall below 50 mV of VDS − VDSAT (M4 leaves saturation on typical transistors), the stack that limits ss_cold above, and the start-up feed stops lifting state 1 below its working level (startup_injector). The THD at 85 C and 1.62 V is not traced to a device. Not fixed; `signoff/pending` gives each failing row these conditions.
+
+## Dynamic range on the quiescent noise
+
+.noise of the whole filter at its quiescent point at tt, outside the benches, gives more low-pass output noise, integrated to 200 kHz and mostly flicker noise, than 48 dB of dynamic range below the output at 1 % THD allows, and that is before the signal-dependent noise that the model must add. The device-by-device noise budget that design review row R6 asks for comes with the model and is not built. Not fixed; the dynamic_range row is listed with this failure.
